@@ -8,14 +8,15 @@
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vmid vmid 0 {vdd/2}
-vcm vcm 0 1.35
+vcm vcm 0 {vic}
 iref 0 iref 1u
 rref iref 0 10meg
 vclk clk 0 0
 
-* 10 kHz, 0.5 V peak differential, through 1 kOhm
-vinp sinp 0 dc 1.35 sin(1.35 0.25 10k 0 0 0)
-vinm sinm 0 dc 1.35 sin(1.35 0.25 10k 0 0 180)
+* 10 kHz, 0.5 V peak differential about vic, through 1 kOhm
+.param vic=1.35
+vinp sinp 0 dc {vic} sin({vic} 0.25 10k 0 0 0)
+vinm sinm 0 dc {vic} sin({vic} 0.25 10k 0 0 180)
 rinp sinp inp 1k
 rinm sinm inm 1k
 

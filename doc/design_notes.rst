@@ -163,3 +163,26 @@ on each level shifter output that runs to the gates or the DACs. The first
 8, 14, 18 and 21 to 40) and in none of 42 seeds after (1 to 42), and in none
 of 14 seeds at tt and 14 at ff_hot; bench startup at ss_cold settles in
 17.39 us as before.
+
+Op-amp pair out of saturation at the low end of the input range
+---------------------------------------------------------------
+
+The cascoded mirror load stacked two nMOS gate-source voltages on the diode
+side of the op-amp pair (1.55 V at tt, 1.76 V at ss_cold), so with an input
+below about 1.0 V the pair left saturation and X_FB stopped following Y. At
+1.2 V common mode and 0.5 V peak differential an input reaches 0.95 V, and THD
+was -34.9 dB at tt and -12.4 dB at ss_cold (bench vm_thd with vic=1.2,
+2026-12-24, before the fix). The load is now a low-voltage cascode whose
+cascode gates take the vbnc line, so the diode side sits at one gate-source
+voltage (0.72 V at tt, 0.82 V at ss_cold). The output side of the pair sits at
+the gate of MN1, one MN1 gate-source voltage above the common source of the
+current amplifier, and with the old 40 um by 2 um device setting that source
+it kept only 52 mV across the pair at ss_cold. That device is now 320 um by
+1 um, deeper in weak inversion, which lowers the common source and leaves 88 mV
+at ss_cold, 146 mV at tt and 211 mV at ff_hot with Y at 0.95 V and full signal
+current (operating point of the whole amplifier at 1.2 V common mode and
+-0.5 V differential). X_FB then follows Y within 0.85 mV at ss_cold there.
+THD at 1.2 V common mode is -63.5 dB at tt, -60.8 dB at ss_cold and -64.6 dB at
+ff_hot, and at 1.5 V -66.6, -65.1 and -66.7 dB (signoff sim of vm_thd at
+vic=1.2 and 1.5, schematic, 2026-12-24). Rows thd_cm_low and thd_cm_high hold
+both ends at every corner.

@@ -25,7 +25,7 @@ xss ss vbp vdd vdd sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsc vnull vbpc ss vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrep2 vnull vnull vb34 vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mn3 density, so vnull sits one mn gate-source above g
 xrep1 vb34 vb34 low vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mn3 density, so the common source sits at low
-xlow low low vss vss sg13_hv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ weak inversion, about 0.5 V for the tail cascode
+xlow low low vss vss sg13_hv_nmos w=320u l=1u as=108.8p ad=108.8p ps=640.68u pd=640.68u $ deep weak inversion keeps the common source low, so g leaves the op-amp pair 0.09 V or more at ss_cold with an input at 0.95 V
 
 * dac and comparator currents
 xnd pd iref vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of iref
