@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 
 include rtl/Makefile.inc
 
-.PHONY: all sim test unit signoff pending clean
+.PHONY: all sim test unit signoff pending rules clean
 
 all: rtl
 
@@ -19,6 +19,10 @@ unit: rtl
 
 signoff: rtl
 	$(SIGNOFF) run -j $(JOBS) signoff/libpima.toml
+
+# substrate ties and wide-metal spacing on the drawn core
+rules: build/layout/core.gds
+	$(PYTHON) layout/rules.py build/layout/core.gds core
 
 pending:
 	@echo "open items (signoff/pending):"
