@@ -1,4 +1,7 @@
 * core: two conveyors and r_x, the block that is drawn
+.include opamp.spice
+.include current_amp.spice
+.include conveyor.spice
 
 .subckt core ya xa xfba zpa zm1a zm2a ra yb xb xfbb zpb zm1b zm2b rb vbp vbpc vbn vbnc vb34 vnull vdd vss
 
@@ -10,15 +13,5 @@ xr1 ra r1 vss rhigh w=1u l=67.6u $ 1 um wide for matching, 67.6 um per 100 kOhm
 xr2 r1 r2 vss rhigh w=1u l=67.6u
 xr3 r2 r3 vss rhigh w=1u l=67.6u
 xr4 r3 rb vss rhigh w=1u l=67.6u
-
-* estimated wire loads
-xwxa xa vss cparasitic c=30f
-xwxb xb vss cparasitic c=30f
-xwfa xfba vss cparasitic c=20f
-xwfb xfbb vss cparasitic c=20f
-xwra ra vss cparasitic c=20f
-xwrb rb vss cparasitic c=20f
-xwya ya vss cparasitic c=20f
-xwyb yb vss cparasitic c=20f
 
 .ends core

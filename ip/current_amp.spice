@@ -4,7 +4,8 @@
 .subckt current_amp g x zp zm1 zm2 vbp vbpc vbn vbnc vb34 vdd vss
 
 * i_b sources, low-voltage cascodes
-xsx sx vbp vdd vdd sg13_hv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ x branch at four times the output area, its error reaches the output twice
+xsx1 sxm vbp vdd vdd sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ x branch at four times the output area, its error reaches the output twice
+xsx2 sx vbp sxm vdd sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 5/10 as two 5/5 in series, so it is drawn in the output sources' 5 um units
 xcx x vbpc sx vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ short cascode, small vdsat
 xsp sp vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ w/l 0.5 for 0.4 V overdrive, low noise
 xcp zp vbpc sp vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
