@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 
 include rtl/Makefile.inc
 
-.PHONY: all sim test unit signoff pending clean
+.PHONY: all sim test unit signoff pending clean layout layout-png
 
 all: rtl
 
@@ -19,6 +19,18 @@ unit: rtl
 
 signoff: rtl
 	$(SIGNOFF) run -j $(JOBS) signoff/libpima.toml
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	klayout -zz -r layout/core.py
+
+# the picture is committed, so it is remade only on request
+layout-png: build/layout/core.gds
+	klayout -zz -r layout/plot.py
 
 pending:
 	@echo "open items (signoff/pending):"

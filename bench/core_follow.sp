@@ -1,0 +1,44 @@
+* core_follow: x_fb against y in both conveyors, x loaded by r_x
+.include ip/core.spice
+.include ip/bias.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vmid vmid 0 {vdd/2}
+iref 0 iref 1u
+rref iref 0 10meg
+xbias iref vbp vbpc vbnc vb34 vnull idaca idacb icmp vdd 0 bias
+vdac idaca 0 0
+vdbc idacb 0 0
+vcmp icmp 0 0
+
+* y of each conveyor about 1.35 V, x and x_fb joined at the ends of r_x
+.param vd=0
+vya ya 0 {1.35+vd/2}
+vyb yb 0 {1.35-vd/2}
+xdut ya ra ra op om vmid ra yb rb rb om op vmid rb vbp vbpc iref vbnc vb34 vnull vdd 0 core
+
+* outputs held at mid-supply, current read in series
+vop op vmid 0
+vom om vmid 0
+
+.control
+let worst = 0
+foreach step -0.3 0 0.3
+  alterparam vd = $step
+  reset
+  op
+  let ea = abs(v(ra) - v(ya))
+  let eb = abs(v(rb) - v(yb))
+  if ea > worst
+    let worst = ea
+  end
+  if eb > worst
+    let worst = eb
+  end
+  print v(ra)-v(ya) v(rb)-v(yb) i(vop) i(vom)
+end
+let follow_uv = worst*1e6
+print follow_uv
+.endc
+.end
