@@ -1,5 +1,4 @@
 * cm_dc: current-mode gain, outputs held at mid-supply
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/pins.inc

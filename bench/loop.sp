@@ -1,6 +1,5 @@
 * loop: conveyor loop phase margin in the whole amplifier, volt and curr
 * the loop gain is taken from each conveyor's closed-loop follower response t = x_fb/y, as l = t/(1-t)
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/pins.inc

@@ -1,5 +1,4 @@
 * modes: trim from power-up, volt, park, curr with a current-mode retrim, and back to volt
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/controller.inc

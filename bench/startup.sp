@@ -1,5 +1,4 @@
 * startup: supply ramp to x_fb within 1 mV of y in both conveyors, parked
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/pins.inc

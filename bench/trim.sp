@@ -1,5 +1,4 @@
 * trim: start-up trim by the controller from power-up, then offset, supply current and cmrr in volt
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/controller.inc

@@ -1,5 +1,4 @@
 * trim_dac: input-referred trim span and largest step, volt state
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/pins.inc

@@ -1,5 +1,4 @@
 * vm_ac: voltage-mode -3 dB bandwidth into 100 kOhm and 10 pF
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/pins.inc

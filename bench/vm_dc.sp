@@ -1,5 +1,4 @@
 * vm_dc: voltage-mode transconductance against 2/r_x
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/pins.inc

@@ -1,5 +1,4 @@
 * vm_noise: input-referred noise at 10 kHz, estimated from .noise
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/pins.inc

@@ -1,5 +1,4 @@
 * vm_thd: thd at 10 kHz and 0.5 V peak differential
-.include ip/conveyor.spice
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/pins.inc
