@@ -81,6 +81,8 @@ rows of the trim, or tt alone where the row says so in signoff/libpima.toml.
 | Command | What it does |
 |---|---|
 | `make sim` | runs the IP at typical: start-up trim from power-up, a 10 kHz signal in voltage mode, current mode with a retrim, and back, and prints its figures |
+| `make layout` | writes the core's layout, build/layout/core.gds, from layout/core.py (KLayout and the kit's PCells) |
+| `make layout-png` | redraws doc/core_layout.png from that layout with layout/plot.py |
 | `make test` | builds the controller for cosimulation, runs the project's own tests, prints signoff/pending and runs `signoff run signoff/libpima.toml` whole |
 
 The project needs `signoff`, the sign-off tool on the design machines, with
@@ -144,6 +146,35 @@ complement. One code step is 1.05 mV at the input at tt.
 | level shifters | [ip/level_up.spice](ip/level_up.spice), [ip/level_down.spice](ip/level_down.spice) |
 | analog top | [ip/pima_analog.spice](ip/pima_analog.spice) |
 | controller | [rtl/pima_ctrl.sv](rtl/pima_ctrl.sv), cosimulated through [rtl/pima_ctrl_cosim.sv](rtl/pima_ctrl_cosim.sv) and [bench/controller.inc](bench/controller.inc) |
+
+## Core layout
+
+![core layout](doc/core_layout.png)
+
+The core is drawn by [layout/core.py](layout/core.py), which places the kit's
+PCells and types out every wire as straight Metal2 stubs, Metal3 tracks and
+Metal4 spines. Conveyor A is on the left and conveyor B is its mirror image
+about a vertical axis through R_X. From the bottom, each conveyor holds MN1 to
+MN4, the op-amp load with the current amplifier's tail, the I_B sources, the
+cascodes with the op-amp tail, the op-amp input pair in its own well on the
+tail node, and the 66 um Miller capacitor. The shared bias lines, VDD and VSS
+run along the bottom edge, and each conveyor's own nets come down a column of
+spines on its outer side.
+
+| Group | Fingers | Arrangement |
+|---|---|---|
+| op-amp input pair | 4 of 10/2 um each | ABBA ABBA, one dummy at each end, well on the tail |
+| op-amp load | 2 of 2/8 um and 2 of 2/2 um each | ABBA for the lower pair and the cascodes, dummies at the ends |
+| MN1 to MN4 | 4 of 4.5/6 um for MN1 and MN2, 2 of 6/4 um for MN3 and MN4 | mirrored about the row centre, dummies at the ends |
+| I_B sources | 1.25/5 um units, 8 for the X branch (two series halves of four), 2 for each output | mirrored about the row centre, dummies at the ends |
+| R_X | four rhigh of 1 by 67.6 um | one dummy at each end, tied to VSS |
+
+Substrate ties sit between the nMOS fingers and well ties between the pMOS
+fingers, so every diffusion is within 20 um of a tie in its own row. [signoff/core.toml](signoff/core.toml) signs the core off alone: DRC in
+the kit's KLayout deck, LVS against ip/core.spice, capacitance extraction and
+row follow on the extracted core at tt, ss_cold and ff_hot. The same
+extraction replaces the core's schematic in every bench of
+signoff/libpima.toml.
 
 The benches are plain ngspice decks in [bench/](bench/), one for each figure
 group of the specification. [doc/design_review.rst](doc/design_review.rst)
