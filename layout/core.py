@@ -6,7 +6,7 @@ ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 
 LAYER = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "tgo": (44, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
     "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0),
@@ -33,16 +33,15 @@ def label(cell, layer, text, x, y):
     cell.shapes(LAYER[layer]).insert(pya.DText(text, pya.DTrans(x, y)))
 
 
-def pcell(cell, name, params, x, y, rotation=0):
+def pcell(cell, name, params, x, y):
     variant = ly.create_cell(name, "SG13_dev", params)
-    cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(rotation, False, x, y)))
-    return variant
+    cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y)))
 
 
 # row of fingers
 # each entry is ("n" or "p", w, l, drain, gate, source) or ("tap", net); every
 # finger is its own PCell with one gate, so the gate contact is drawn here
-def row(cell, kind, y, entries, well=None):
+def row(cell, kind, y, entries):
     pins = []
     x = 0.0
     top = 0.0
@@ -133,8 +132,8 @@ load_dummy = ("n", 2, 8, "vss", "vss", "vss")
 cas1 = ("n", 2, 2, "mir", "mir", "low")
 cas2 = ("n", 2, 2, "g", "mir", "drop")
 cas_dummy = ("n", 2, 2, "vss", "vss", "vss")
-load_group = [load_dummy, load1, load2, load2, load1, load_dummy, ("tap", "vss"),
-              cas_dummy, cas1, cas2, cas2, cas1, cas_dummy]
+load_group = [load_dummy, load1, load2, ("tap", "vss"), load2, load1, load_dummy, ("tap", "vss"),
+              cas_dummy, cas1, cas2, ("tap", "vss"), cas2, cas1, cas_dummy]
 tail_row = ([("tap", "vss")] + load_group + [("tap", "vss"), ("n", 4, 4, "g", "vnull", "comp")]
             + repeat(2, ("n", 6, 1, "s", "vbnc", "ctail")) + [("tap", "vss")]
             + repeat(2, ("n", 6, 1, "s", "vbnc", "ctail"))
@@ -192,14 +191,14 @@ def conveyor(cell, bus):
     via(cell, place["x"][0], cap_x, "m4", "m5")
     box(cell, "m5", place["comp"][0] - 0.15, cap_comp - 0.15, -2.0, cap_comp + 0.15)
     via(cell, place["comp"][0], cap_comp, "m4", "m5")
-    return place, max(widths), y + 68.0
+    return place, max(widths)
 
 
 # floorplan: conveyor b mirrors conveyor a about the axis through r_x
 top = ly.create_cell("core")
 half = ly.create_cell("core_conveyor")
 bus = {net: -2.0 - PITCH * index for index, net in enumerate(SHARED)}
-place, width, height = conveyor(half, bus)
+place, width = conveyor(half, bus)
 axis = width + 14.0
 top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(0, False, 0, 0)))
 top.insert(pya.DCellInstArray(half.cell_index(), pya.DTrans(2, True, 2 * axis, 0)))
