@@ -3,7 +3,7 @@
 
 .subckt conveyor y x xfb zp zm1 zm2 vbp vbpc vbn vbnc vb34 vnull vdd vss
 
-xop xfb y g vbp vdd vss opamp
+xop xfb y g vbp vbnc vdd vss opamp
 xamp g x zp zm1 zm2 vbp vbpc vbn vbnc vb34 vdd vss current_amp
 
 * miller compensation
