@@ -126,12 +126,12 @@ mirror_row = [("tap", "vss"), mn_dummy, mn1, mn2, mn3, ("tap", "vss"), mn1, mn2,
               mn4, mn2, mn1, ("tap", "vss"), mn3, mn2, mn1, mn_dummy, ("tap", "vss")]
 
 # op-amp load, kept as its own group so that it can be resized alone
-load1 = ("n", 2, 8, "low", "low", "vss")
-load2 = ("n", 2, 8, "drop", "low", "vss")
+load1 = ("n", 2, 8, "low", "mir", "vss")
+load2 = ("n", 2, 8, "drop", "mir", "vss")
 load_dummy = ("n", 2, 8, "vss", "vss", "vss")
-cas1 = ("n", 2, 2, "mir", "mir", "low")
-cas2 = ("n", 2, 2, "g", "mir", "drop")
-cas_dummy = ("n", 2, 2, "vss", "vss", "vss")
+cas1 = ("n", 4, 1, "mir", "vbnc", "low")
+cas2 = ("n", 4, 1, "g", "vbnc", "drop")
+cas_dummy = ("n", 4, 1, "vss", "vss", "vss")
 load_group = [load_dummy, load1, load2, ("tap", "vss"), load2, load1, load_dummy, ("tap", "vss"),
               cas_dummy, cas1, cas2, ("tap", "vss"), cas2, cas1, cas_dummy]
 tail_row = ([("tap", "vss")] + load_group + [("tap", "vss"), ("n", 4, 4, "g", "vnull", "comp")]

@@ -164,7 +164,7 @@ spines on its outer side.
 | Group | Fingers | Arrangement |
 |---|---|---|
 | op-amp input pair | 4 of 10/2 um each | ABBA ABBA, one dummy at each end, well on the tail |
-| op-amp load | 2 of 2/8 um and 2 of 2/2 um each | ABBA for the lower pair and the cascodes, dummies at the ends |
+| op-amp load | 2 of 2/8 um and 2 of 4/1 um each | ABBA for the lower pair and the cascodes, dummies at the ends |
 | MN1 to MN4 | 4 of 4.5/6 um for MN1 and MN2, 2 of 6/4 um for MN3 and MN4 | mirrored about the row centre, dummies at the ends |
 | I_B sources | 1.25/5 um units, 8 for the X branch (two series halves of four), 2 for each output | mirrored about the row centre, dummies at the ends |
 | R_X | four rhigh of 1 by 67.6 um | one dummy at each end, tied to VSS |
