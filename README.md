@@ -30,10 +30,26 @@ Z_P of one conveyor with Z_M1 of the other, giving 2 Vd/R_X.
 ## Results
 
 Not signed off: the last signoff run ended SIGNOFF OPEN, and
-[signoff/pending](signoff/pending) lists every open item. All figures are on
-the schematic, with estimated wire loads. The core is not drawn yet, so the
-rows that the specification asks on the extracted core (offset after trim and
-bandwidth) run on its schematic until then.
+[signoff/pending](signoff/pending) lists every open item. The core is now
+drawn, and every bench simulates its extraction in place of its schematic. The
+main table below is older and was taken on the schematic with estimated wire
+loads, before the core was drawn and before the op-amp got its low-voltage
+cascode load.
+
+On the extracted core, with the rest of the amplifier on its schematic, single
+`signoff sim` runs at commit 38b3bdd on 2026-12-24 gave the figures below at
+tt, ss_cold and ff_hot. The trim and modes benches were not rerun.
+
+| Bench | Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|---|
+| vm_dc | gm_uav | 5.0107 | 3.4609 | 7.6221 | uA/V |
+| vm_dc | gm_error_pct | 0.304 | 0.732 | 0.031 | % |
+| vm_ac | bw_khz | 482.1 | 759.1 | 239.6 | kHz |
+| cm_dc | gain | -2.0077 | -2.0045 | -2.0086 | A/A |
+| vm_thd | thd_db | -61.7 | -57.9 | -62.4 | dB |
+| vm_noise | vn_nv | 432.4 | 573.2 | 308.8 | nV/rtHz |
+| loop | pm_deg, least | 77.0 | 92.1 | 75.1 | deg |
+| startup | settle_us | 14.7 | 18.4 | 11.4 | us |
 
 The table below is signoff's spec/table.md from the CI run of 2026-12-24 at
 commit 460785a (`.ci/run` on a clean clone with nothing beside it and an empty
@@ -172,7 +188,9 @@ spines on its outer side.
 Substrate ties sit between the nMOS fingers and well ties between the pMOS
 fingers, so every diffusion is within 20 um of a tie in its own row. [signoff/core.toml](signoff/core.toml) signs the core off alone: DRC in
 the kit's KLayout deck, LVS against ip/core.spice, capacitance extraction and
-row follow on the extracted core at tt, ss_cold and ff_hot. The same
+row follow on the extracted core at tt, ss_cold and ff_hot. Its whole run
+at commit 38b3bdd ended SIGNOFF PASS, with X_FB within 332 to 357 uV of Y. The
+same
 extraction replaces the core's schematic in every bench of
 signoff/libpima.toml.
 
