@@ -4,25 +4,52 @@ JOBS ?= $(shell nproc)
 
 include rtl/Makefile.inc
 
-.PHONY: all sim test unit signoff pending rules clean
+.PHONY: all sim test unit signoff pending rules layout layout-png crossings clean
 
-all: rtl
+all: rtl layout
 
 # the ip at typical: start-up trim, then a 10 kHz signal in each mode
 sim: rtl
 	$(SIGNOFF) sim signoff/libpima.toml modes --corner tt
 
-test: unit pending signoff
+test: unit pending rules signoff
 
 unit: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run -j $(JOBS) signoff/core.toml
 	$(SIGNOFF) run -j $(JOBS) signoff/libpima.toml
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	klayout -zz -r layout/core.py
+
+# the picture is committed, so it is remade only on request
+layout-png: build/layout/core.gds
+	klayout -zz -r layout/plot.py
 
 # substrate ties and wide-metal spacing on the drawn core
 rules: build/layout/core.gds
 	$(PYTHON) layout/rules.py build/layout/core.gds core
+
+# shortest benches at the crossings of the specification's ranges, outside ci
+CROSSING_CORNERS := ss_cold_typ ss_hot_low ff_hot_low ss_cold_rbcs ff_hot_rwcs
+CROSSING_BENCHES := vm_dc cm_dc vm_ac loop startup trim_dac
+crossings: rtl layout
+	@for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        $(SIGNOFF) sim crossings/libpima.toml $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
+	$(SIGNOFF) sim crossings/libpima.toml vm_thd --corner ss_cold_typ --at vic=1.2,1.5
+	@for corner in $(CROSSING_CORNERS); do \
+	    $(SIGNOFF) sim crossings/libpima.toml trim --corner $$corner --samples 0 || exit 1; \
+	done
 
 pending:
 	@echo "open items (signoff/pending):"
