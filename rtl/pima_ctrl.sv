@@ -40,15 +40,20 @@ module pima_ctrl (
         end
 
     // mode synchronisers
-    // These are kept out of reset, so the clamp follows cm while en is low.
     logic vm_meta, vm_sync, cm_meta, cm_sync;
 
-    always_ff @(posedge clk) begin
-        vm_meta <= vm;
-        vm_sync <= vm_meta;
-        cm_meta <= cm;
-        cm_sync <= cm_meta;
-    end
+    always_ff @(posedge clk or negedge en)
+        if (!en) begin
+            vm_meta <= 1'b0;
+            vm_sync <= 1'b0;
+            cm_meta <= 1'b0;
+            cm_sync <= 1'b0;
+        end else begin
+            vm_meta <= vm;
+            vm_sync <= vm_meta;
+            cm_meta <= cm;
+            cm_sync <= cm_meta;
+        end
 
     logic [1:0] mode;
 
@@ -128,14 +133,30 @@ module pima_ctrl (
                 done <= 1'b1;
         end
 
-    // switch targets, opened on the rising edge, one bit each for
-    // y_in, y_cm, rx, x_in, out and load, with the parked setting as reset
-    localparam int Y_IN = 5, Y_CM = 4, RX = 3, X_IN = 2, OUT = 1, LOAD = 0;
-    localparam logic [5:0] TARGET_PARK = 6'b011001;
+    // last selected mode, for the clamps in PARK and TRIM
+    logic curr_last, curr_last_next;
+
+    always_comb
+        if (mode == CURR)
+            curr_last_next = 1'b1;
+        else if (mode == VOLT)
+            curr_last_next = 1'b0;
+        else
+            curr_last_next = curr_last;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            curr_last <= 1'b0;
+        else
+            curr_last <= curr_last_next;
+
+    // switch targets, taken on the rising edge, one bit each for
+    // y_in, y_cm, rx, x_in, out, load and clamp
+    localparam int Y_IN = 6, Y_CM = 5, RX = 4, X_IN = 3, OUT = 2, LOAD = 1, CLAMP = 0;
+    localparam logic [6:0] TARGET_PARK = 7'b0110010;
 
     logic park_next;
-    logic [5:0] target_rise;
-    logic clamp_rise;
+    logic [6:0] target_rise;
 
     assign park_next = state_next == PARK || state_next == TRIM;
 
@@ -144,39 +165,46 @@ module pima_ctrl (
             target_rise <= TARGET_PARK;
         else
             target_rise <= {state_next == VOLT, state_next != VOLT, state_next != CURR,
-                            state_next == CURR, !park_next, park_next};
-
-    // The clamp target is decoded from flops of the same edge instead of being
-    // registered again, so it is known two clocks after power-up even though
-    // the mode synchronisers have no reset.
-    assign clamp_rise = target_rise[LOAD] && cm_sync && !vm_sync;
+                            state_next == CURR, !park_next, park_next, park_next && curr_last_next};
 
     // falling-edge copies
-    logic [5:0] target_fall;
-    logic clamp_fall;
+    // In reset every gate to Y and to the outputs is open, so the parked set
+    // closes on the first falling edge after reset ends. A gate that closed on
+    // a clock edge while EN is low would need a flop that EN does not reset,
+    // and that flop is unknown at power-up until the clock runs.
+    localparam logic [6:0] FALL_RESET = 7'b0010000;
+
+    logic [6:0] target_fall;
 
     always_ff @(negedge clk or negedge reset_n)
-        if (!reset_n) begin
-            target_fall <= TARGET_PARK;
-            clamp_fall  <= 1'b0;
-        end else begin
+        if (!reset_n)
+            target_fall <= FALL_RESET;
+        else
             target_fall <= target_rise;
-            clamp_fall  <= clamp_rise;
-        end
 
     // copies of the next rising edge
     logic rx_hold, x_in_hold, clamp_hold;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            rx_hold    <= TARGET_PARK[RX];
-            x_in_hold  <= TARGET_PARK[X_IN];
+            rx_hold    <= 1'b1;
+            x_in_hold  <= 1'b0;
             clamp_hold <= 1'b0;
         end else begin
             rx_hold    <= target_fall[RX];
             x_in_hold  <= target_fall[X_IN];
-            clamp_hold <= clamp_fall;
+            clamp_hold <= target_fall[CLAMP];
         end
+
+    // current mode on the pins, without the clock
+    // While EN is low, and for two cycles after reset ends, the clamps and
+    // S5 and S6 are closed straight from the pins when CM alone is selected.
+    // The term outlasts reset, so the clamp flops already hold the same value
+    // when it drops.
+    logic pins_curr, early;
+
+    assign pins_curr = cm && !vm;
+    assign early = step[3:1] == 3'd0;
 
     // break before make: open on a rising edge, close on the next falling edge
     assign sw_y_in = target_rise[Y_IN] && target_fall[Y_IN];
@@ -189,11 +217,11 @@ module pima_ctrl (
     // the conveyor loop is never open and its op-amp never saturates. The
     // overlap joins only the clamped pin to R_X, which X already follows.
     assign sw_rx   = target_fall[RX] || rx_hold;
-    assign sw_x_in = target_fall[X_IN] || x_in_hold;
+    assign sw_x_in = target_fall[X_IN] || x_in_hold || (early && pins_curr);
 
     // The clamps close on the rising edge that starts a change and open on the
     // rising edge after S5 and S6 close, so a current source at the pin never
     // sees it float.
-    assign sw_clamp = clamp_rise || clamp_fall || clamp_hold;
+    assign sw_clamp = target_rise[CLAMP] || target_fall[CLAMP] || clamp_hold || (early && pins_curr);
 
 endmodule

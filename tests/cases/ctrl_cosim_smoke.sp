@@ -84,7 +84,7 @@ let cycles = (t_done - t_en) / 10u
 let code = code_end
 let timing_ok = (t_en gt 0) & (t_done gt t_en) & (cycles le 16)
 let code_ok = (abs(code_at_done - 37) lt 0.1) & (abs(code_end - 37) lt 0.1)
-let gates_ok = (abs(gates_reset - 50) lt 0.1) & (abs(gates_volt - 84) lt 0.1)
+let gates_ok = (abs(gates_reset - 16) lt 0.1) & (abs(gates_volt - 84) lt 0.1)
 let gates_ok = gates_ok & (abs(gates_park - 50) lt 0.1) & (abs(gates_curr - 44) lt 0.1)
 let pass = timing_ok & code_ok & gates_ok & (enable_after lt half_level)
 print cycles code gates_reset gates_volt gates_park gates_curr pass
