@@ -7,6 +7,16 @@
 abridge_in [clk en vm cm cmp] [clk_d en_d vm_d cm_d cmp_d] pima_ctrl_in
 .model pima_ctrl_in adc_bridge in_low={vddd/2} in_high={vddd/2}
 
+* input loads, estimated
+* Each input carries 5 fF of standard-cell gate and 10 fF of wire. The cmp net
+* had no load but the bridge, so the down shifter rang 0.5 V below ground at
+* each decision.
+cclk clk 0 15f
+cen en 0 15f
+cvm vm 0 15f
+ccm cm 0 15f
+ccmp cmp 0 15f
+
 * logic
 acontroller [clk_d en_d vm_d cm_d cmp_d]
 + [done_d t5_d t4_d t3_d t2_d t1_d t0_d cmp_en_d half_en_d
