@@ -1,0 +1,79 @@
+* modes_curr: power-up in current mode with the clock held for five cycles, then trim, curr, park by the pins and curr again
+.include ip/conveyor.spice
+.include ip/core.spice
+.include ip/pima_analog.spice
+.include bench/controller.inc
+
+* supplies ramp together in 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
+evmid vmid 0 vdd 0 0.5
+vcm vcm 0 pwl(0 0 10u 1.2)
+iref 0 iref 1u
+rref iref 0 10meg
+
+* controller pins through 1 kOhm with 10 ns edges, each control edge 2.5 us from a clock edge
+* cm with the supply, en at 32.5 us, clock from 50 us, park at 287.5 us, curr at 327.5 us
+ven sen 0 pwl(0 0 32.5u 0 32.51u {vddd})
+vvm svm 0 0
+vcmpin scm 0 pwl(0 0 10u {vddd} 287.5u {vddd} 287.51u 0 327.5u 0 327.51u {vddd})
+vclk sclk 0 pulse(0 {vddd} 50u 10n 10n 4.99u 10u)
+ren sen en 1k
+rvm svm vm 1k
+rcm scm cm 1k
+rclk sclk clk 1k
+
+* current source of 10 MOhm and 2 pF, 10 kHz and 0.5 uA peak, on the pins throughout
+* Its 10 MOhm and 2 pF return to vcm, so that vcm delivers no standing current
+* and its charge during a change is what the gates move.
+binp vcm inp i = 0.5u*sin(2*pi*10k*time)
+binm vcm inm i = -0.5u*sin(2*pi*10k*time)
+rsp inp vcm 10meg
+rsm inm vcm 10meg
+csp inp vcm 2p
+csm inm vcm 2p
+
+* controller, its outputs through 1 kOhm
+xctrl clk en vm cm cmp done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
++ y_in y_cm x_rx x_in out_pin out_load clamp vddd pima_ctrl_xspice
+
+xdut vdd 0 vddd iref inp inm vcm_pin vmid outp outm clk cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
++ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
+
+* the amplifier's vcm pin, current read in series
+vsensecm vcm vcm_pin 0
+
+* outputs held at vmid, current read in series
+voutp outp vmid 0
+voutm outm vmid 0
+
+.control
+save en done vddd inp inm vcm vsensecm#branch voutp#branch voutm#branch
+tran 20n 370u 0 250n
+
+* current gain from the sine's peak and trough
+let idiff = i(voutp) - i(voutm)
+meas tran curr_peak find idiff at=225u
+meas tran curr_trough find idiff at=275u
+let gain = (curr_peak - curr_trough)/2/(2*0.5u)
+
+* charge from the vcm pin during each change, in pC
+* Each window opens 1 us before the first gate moves and closes 3 us after the last.
+let ivcm = vsensecm#branch
+meas tran trim_curr_vcm integ ivcm from=179u to=193u
+meas tran curr_park_vcm integ ivcm from=309u to=323u
+meas tran park_curr_vcm integ ivcm from=349u to=363u
+let trim_curr_vcm_pc = 1e12*abs(trim_curr_vcm)
+let curr_park_vcm_pc = 1e12*abs(curr_park_vcm)
+let park_curr_vcm_pc = 1e12*abs(park_curr_vcm)
+
+* input pin excursion from vcm, from the supply ramp's end through trim and each change
+let excursion = 1000*max(abs(v(inp) - v(vcm)), abs(v(inm) - v(vcm)))
+meas tran power_up_pin_mv max excursion from=15u to=193u
+meas tran curr_park_pin_mv max excursion from=309u to=323u
+meas tran park_curr_pin_mv max excursion from=349u to=363u
+
+print gain trim_curr_vcm_pc curr_park_vcm_pc park_curr_vcm_pc
+print power_up_pin_mv curr_park_pin_mv park_curr_pin_mv
+.endc
+.end

@@ -1,0 +1,96 @@
+* modes_volt: a voltage sensor on the pins from power-up through trim, volt, park by the pins, volt, and en low and high again
+.include ip/conveyor.spice
+.include ip/core.spice
+.include ip/pima_analog.spice
+.include bench/controller.inc
+
+* supplies ramp together in 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vddd vddd 0 pwl(0 0 10u {vddd})
+evmid vmid 0 vdd 0 0.5
+vcm vcm 0 pwl(0 0 10u 1.2)
+iref 0 iref 1u
+rref iref 0 10meg
+
+* controller pins through 1 kOhm with 10 ns edges, each control edge 2.5 us from a clock edge
+* en at 12.5 us, park at 257.5 us, volt at 297.5 us, en low from 337.5 to 357.5 us
+ven sen 0 pwl(0 0 12.5u 0 12.51u {vddd} 337.5u {vddd} 337.51u 0 357.5u 0 357.51u {vddd})
+vvm svm 0 pwl(0 0 10u {vddd} 257.5u {vddd} 257.51u 0 297.5u 0 297.51u {vddd})
+vcmpin scm 0 0
+vclk sclk 0 pulse(0 {vddd} 0 10n 10n 4.99u 10u)
+ren sen en 1k
+rvm svm vm 1k
+rcm scm cm 1k
+rclk sclk clk 1k
+
+* sensor at 1.5 V against vcm at 1.2 V, 10 kHz and 0.5 V peak differential, on the pins throughout
+* current read in series
+vinp sinp wavep pwl(0 0 10u 1.5)
+vinm sinm wavem pwl(0 0 10u 1.5)
+vwavep wavep 0 sin(0 0.25 10k)
+vwavem wavem 0 sin(0 -0.25 10k)
+vsensep sinp rsinp 0
+vsensem sinm rsinm 0
+rinp rsinp inp 1k
+rinm rsinm inm 1k
+
+* controller, its outputs through 1 kOhm
+xctrl clk en vm cm cmp done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
++ y_in y_cm x_rx x_in out_pin out_load clamp vddd pima_ctrl_xspice
+
+xdut vdd 0 vddd iref inp inm vcm vmid outp outm clk cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
++ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
+
+* loads: 100 kOhm and 10 pF to vmid, current read in series
+voutp outp lp 0
+voutm outm lm 0
+rlp lp vmid 100k
+rlm lm vmid 100k
+clp outp vmid 10p
+clm outm vmid 10p
+
+.control
+save en done vddd vcm#branch vsensep#branch vsensem#branch voutp#branch voutm#branch
+tran 20n 385u 0 250n
+
+* transconductance from the sine's peak and trough
+let idiff = i(voutp) - i(voutm)
+meas tran volt_peak find idiff at=225u
+meas tran volt_trough find idiff at=175u
+let gm_uav = 1e6*(volt_peak - volt_trough)/2/(2*0.5)
+
+* charge from vcm and from each sensor pin during each change, in pC
+* Each window opens 1 us before the first gate moves and closes 3 us after the last.
+let ivcm = -vcm#branch
+let iinp = -vsensep#branch
+let iinm = -vsensem#branch
+meas tran trim_volt_vcm integ ivcm from=149u to=158u
+meas tran trim_volt_inp integ iinp from=149u to=158u
+meas tran trim_volt_inm integ iinm from=149u to=158u
+meas tran volt_park_vcm integ ivcm from=279u to=288u
+meas tran volt_park_inp integ iinp from=279u to=288u
+meas tran volt_park_inm integ iinm from=279u to=288u
+meas tran park_volt_vcm integ ivcm from=319u to=328u
+meas tran park_volt_inp integ iinp from=319u to=328u
+meas tran park_volt_inm integ iinm from=319u to=328u
+meas tran en_low_vcm integ ivcm from=336.5u to=340.5u
+meas tran en_low_inp integ iinp from=336.5u to=340.5u
+meas tran en_low_inm integ iinm from=336.5u to=340.5u
+meas tran en_high_vcm integ ivcm from=356.5u to=378u
+meas tran en_high_inp integ iinp from=356.5u to=378u
+meas tran en_high_inm integ iinm from=356.5u to=378u
+let trim_volt_vcm_pc = 1e12*abs(trim_volt_vcm)
+let trim_volt_sensor_pc = 1e12*max(abs(trim_volt_inp), abs(trim_volt_inm))
+let volt_park_vcm_pc = 1e12*abs(volt_park_vcm)
+let volt_park_sensor_pc = 1e12*max(abs(volt_park_inp), abs(volt_park_inm))
+let park_volt_vcm_pc = 1e12*abs(park_volt_vcm)
+let park_volt_sensor_pc = 1e12*max(abs(park_volt_inp), abs(park_volt_inm))
+let en_low_vcm_pc = 1e12*abs(en_low_vcm)
+let en_low_sensor_pc = 1e12*max(abs(en_low_inp), abs(en_low_inm))
+let en_high_vcm_pc = 1e12*abs(en_high_vcm)
+let en_high_sensor_pc = 1e12*max(abs(en_high_inp), abs(en_high_inm))
+
+print gm_uav trim_volt_vcm_pc trim_volt_sensor_pc volt_park_vcm_pc volt_park_sensor_pc
+print park_volt_vcm_pc park_volt_sensor_pc en_low_vcm_pc en_low_sensor_pc en_high_vcm_pc en_high_sensor_pc
+.endc
+.end
