@@ -50,7 +50,7 @@ clp outp vmid 10p
 clm outm vmid 10p
 
 .control
-save en done vddd vcm#branch vsensep#branch vsensem#branch voutp#branch voutm#branch
+save xdut.ly_in xdut.ly_cm en done vddd vcm#branch vsensep#branch vsensem#branch voutp#branch voutm#branch
 tran 20n 385u 0 250n
 
 * transconductance from the sine's peak and trough
@@ -90,6 +90,23 @@ let en_low_sensor_pc = 1e12*max(abs(en_low_inp), abs(en_low_inm))
 let en_high_vcm_pc = 1e12*abs(en_high_vcm)
 let en_high_sensor_pc = 1e12*max(abs(en_high_inp), abs(en_high_inm))
 
+* break before make of s1 and s2, from the level shifter outputs, in ns
+* A gate is taken as open below 0.5 V on its nMOS gate and as closing above it,
+* which is early for the closing gate and late for the opening one.
+meas tran trim_volt_open when v(xdut.ly_cm)=0.5 fall=1 from=140u
+meas tran trim_volt_close when v(xdut.ly_in)=0.5 rise=1 from=140u
+meas tran volt_park_open when v(xdut.ly_in)=0.5 fall=1 from=270u
+meas tran volt_park_close when v(xdut.ly_cm)=0.5 rise=1 from=270u
+meas tran park_volt_open when v(xdut.ly_cm)=0.5 fall=1 from=310u
+meas tran park_volt_close when v(xdut.ly_in)=0.5 rise=1 from=310u
+meas tran en_low_open when v(xdut.ly_in)=0.5 fall=1 from=330u
+meas tran en_low_close when v(xdut.ly_cm)=0.5 rise=1 from=330u
+let trim_volt_gap_ns = 1e9*(trim_volt_close - trim_volt_open)
+let volt_park_gap_ns = 1e9*(volt_park_close - volt_park_open)
+let park_volt_gap_ns = 1e9*(park_volt_close - park_volt_open)
+let en_low_gap_ns = 1e9*(en_low_close - en_low_open)
+
+print trim_volt_gap_ns volt_park_gap_ns park_volt_gap_ns en_low_gap_ns
 print gm_uav trim_volt_vcm_pc trim_volt_sensor_pc volt_park_vcm_pc volt_park_sensor_pc
 print park_volt_vcm_pc park_volt_sensor_pc en_low_vcm_pc en_low_sensor_pc en_high_vcm_pc en_high_sensor_pc
 .endc

@@ -168,10 +168,10 @@ module pima_ctrl (
                             state_next == CURR, !park_next, park_next, park_next && curr_last_next};
 
     // falling-edge copies
-    // In reset every gate to Y and to the outputs is open, so the parked set
-    // closes on the first falling edge after reset ends. A gate that closed on
-    // a clock edge while EN is low would need a flop that EN does not reset,
-    // and that flop is unknown at power-up until the clock runs.
+    // In reset S1 and every output gate are open, so the parked set closes on
+    // the first falling edge after reset ends. A gate that closed on a clock
+    // edge while EN is low would need a flop that EN does not reset, and that
+    // flop is unknown at power-up until the clock runs.
     localparam logic [6:0] FALL_RESET = 7'b0010000;
 
     logic [6:0] target_fall;
@@ -196,11 +196,12 @@ module pima_ctrl (
             clamp_hold <= target_fall[CLAMP];
         end
 
-    // current mode on the pins, without the clock
-    // While EN is low, and for two cycles after reset ends, the clamps and
-    // S5 and S6 are closed straight from the pins when CM alone is selected.
-    // The term outlasts reset, so the clamp flops already hold the same value
-    // when it drops.
+    // gates from the mode pins, without the clock
+    // While EN is low, and for two cycles after reset ends, S2 is closed
+    // unless VM is selected, and the clamps and S5 and S6 are closed when CM
+    // alone is selected. S1 is open throughout, so S2 can close at once. The
+    // terms outlast reset, so the flops already hold the same values when
+    // they drop.
     logic pins_curr, early;
 
     assign pins_curr = cm && !vm;
@@ -208,7 +209,7 @@ module pima_ctrl (
 
     // break before make: open on a rising edge, close on the next falling edge
     assign sw_y_in = target_rise[Y_IN] && target_fall[Y_IN];
-    assign sw_y_cm = target_rise[Y_CM] && target_fall[Y_CM];
+    assign sw_y_cm = target_rise[Y_CM] && target_fall[Y_CM] || (early && !vm);
     assign sw_out  = target_rise[OUT] && target_fall[OUT];
     assign sw_load = target_rise[LOAD] && target_fall[LOAD];
 
