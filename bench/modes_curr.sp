@@ -49,7 +49,9 @@ voutm outm vmid 0
 
 .control
 save en done vddd inp inm vcm vsensecm#branch voutp#branch voutm#branch
-tran 20n 370u 0 250n
+* 100 ns steps at most, because the clock level shifter stopped one run with a
+* time step too small at a clock edge with 250 ns
+tran 20n 370u 0 100n
 
 * current gain from the sine's peak and trough
 let idiff = i(voutp) - i(voutm)

@@ -49,7 +49,9 @@ voutm outm vmid 0
 
 .control
 save en done vddd inp inm vcm vsensecm#branch
-tran 20n 345u 0 250n
+* 100 ns steps at most, because the clock level shifter stopped one run with a
+* time step too small at a clock edge with 250 ns
+tran 20n 345u 0 100n
 
 * charge from the vcm pin during each change, in pC
 * Each window opens 1 us before the first gate moves and closes 3 us after the last.

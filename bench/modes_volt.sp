@@ -51,7 +51,9 @@ clm outm vmid 10p
 
 .control
 save xdut.ly_in xdut.ly_cm en done vddd vcm#branch vsensep#branch vsensem#branch voutp#branch voutm#branch
-tran 20n 385u 0 250n
+* 100 ns steps at most, because the clock level shifter stopped one run with a
+* time step too small at a clock edge with 250 ns
+tran 20n 385u 0 100n
 
 * transconductance from the sine's peak and trough
 let idiff = i(voutp) - i(voutm)

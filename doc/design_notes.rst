@@ -134,7 +134,7 @@ Input clamps and the break-before-make half cycle
 
 With every gate break-before-make, a current-mode retrim left the input pin
 open for half a clock cycle between S5 and S6 opening and S11 and S12 closing,
-and a 0.5 uA source moved its 2 pF pin by 1.03 V (bench modes, tt). The clamps
+and a 0.5 uA source moved its 2 pF pin by 1.03 V (the single modes bench of the time, tt). The clamps
 now close on the same rising edge that opens S5 and S6. On the way back to
 CURR, X is open for the half cycle between S3 and S4 opening and S5 and S6
 closing, and it ran towards a rail, so the pin jumped 168 mV when S5 and S6
@@ -163,3 +163,41 @@ on each level shifter output that runs to the gates or the DACs. The first
 8, 14, 18 and 21 to 40) and in none of 42 seeds after (1 to 42), and in none
 of 14 seeds at tt and 14 at ff_hot; bench startup at ss_cold settles in
 17.39 us as before.
+
+Clamps and gates in reset
+-------------------------
+
+The clamp enable was decoded from mode synchronisers that had no reset, so
+with EN low and CLK not yet running it was unknown in Icarus and random in
+silicon, where a 1.5 V sensor could meet VCM through S11 and S12. Leaving CURR
+by the mode pins also dropped the clamps, because they followed CM, and the
+0.5 uA source then drove its 2 pF pin towards a junction. The controller now
+keeps the last selected mode for the clamps in PARK and TRIM (current mode
+until voltage mode is selected), and in reset it drives S2, S5, S6 and the
+clamps straight from the mode pins.
+
+EN falling used to reset every switch target at once, so in VOLT S1 opened
+and S2 closed on the same event. A gate that closes on a clock edge while EN
+is low needs a flop that EN does not reset, and such a flop is unknown at
+power-up until the clock runs, which the reset test counts as an unknown
+output. EN low therefore opens S1 and S7 to S10 at once and keeps them open
+until the first falling edge after reset ends. The first version also opened
+S2 in reset. With CM selected, X was then held through S5, S6 and the clamps
+at VCM while Y floated, the op-amp drove X against the clamps, and VCM
+delivered 124 pC between EN falling and S5 and S6 opening in the retrim
+(bench modes_retrim, tt, 2026-12-24, commit 8696e2e, in a copy of the run with
+a 100 ns step, because the bench's own run stopped there with "timestep too
+small"). S2 now stays closed in reset unless VM is selected. S1 is open
+throughout reset, so S2 can close at once without an overlap.
+
+Comparator decision node
+------------------------
+
+The cmp net carried only the cosimulation's input bridge, and the down
+shifter's output rang to -0.53 V at each decision in the review of the first
+landing (bench trim, ss_cold, no mismatch). Every controller input in bench/controller.inc now carries 15 fF,
+an estimate of 5 fF of standard-cell gate and 10 fF of wire. The lowest cmp
+voltage is now -45.8 mV and the highest 1.127 V, with code 32 and 0.75 mV of
+offset after trim, as before (bench trim, ss_cold, no mismatch, 2026-12-24,
+commit ee23fb3, with cmp saved in a copy of the run's deck).
+

@@ -56,13 +56,11 @@ the run named under Coverage. A finding is closed only where that run shows it.
      - minor
      - Gates open on a rising edge and close on the next falling edge. Level
        shifter outputs are low without VDDD.
-     - Bench modes (VOLT to PARK, PARK to CURR, PARK to VOLT with a 1.5 V
-       source against a 1.2 V VCM) prints the mean VCM current over each
-       change, which a conducting path would raise to its full value. It
-       also logs the peak of each change, which no row judges: 61, 244 and
-       10 uA in the CI signoff run of 2026-12-24 at commit e6b241e, tt, thought to be the
-       charge of the closing gates and the pin capacitance; the pulse width
-       has not been measured. The supply-order case is the level shifter
+     - Bench modes_volt, with a 1.5 V sensor against a 1.2 V VCM on the pins
+       throughout, prints the gap between the opening and the closing Y gate
+       from their level shifter outputs and the charge from VCM and each
+       sensor pin for each change (rows modes_*_gap, modes_*_vcm and
+       modes_*_sensor, see R14). The supply-order case is the level shifter
        test with VDDD absent at power-up and removed later
        (tests/cases/level_check.sp).
    * - R5
@@ -88,9 +86,10 @@ the run named under Coverage. A finding is closed only where that run shows it.
        after S5 and S6 close, because half a cycle of break-before-make let a
        0.5 uA source move the pin by 1 V, and X, left open for that half
        cycle, moved the pin by 168 mV when S5 and S6 closed on it.
-     - Bench modes prints the pin's largest excursion from VCM during a
-       current-mode retrim: 27.1 mV against the project's 50 mV at tt (CI
-       signoff run at commit e6b241e).
+     - Row modes_retrim_pin, the pin's largest excursion from VCM from EN
+       falling in CURR through the retrim back into CURR (bench modes_retrim),
+       and rows modes_curr_park_pin and modes_park_curr_pin (bench
+       modes_curr), see R12.
    * - R7
      - CURR loop stability: the X node carries the pin's 2 pF and the
        junctions, about 2.4 pF, so a 1 MHz GBW gives 20 to 30 degrees.
