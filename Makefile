@@ -8,9 +8,11 @@ include rtl/Makefile.inc
 
 all: rtl
 
-# the ip at typical: start-up trim, then a 10 kHz signal in each mode
+# the ip at typical: start-up trim, then a 10 kHz signal in each mode and the mode changes
 sim: rtl
-	$(SIGNOFF) sim signoff/libpima.toml modes --corner tt
+	$(SIGNOFF) sim signoff/libpima.toml modes_volt --corner tt
+	$(SIGNOFF) sim signoff/libpima.toml modes_curr --corner tt
+	$(SIGNOFF) sim signoff/libpima.toml modes_retrim --corner tt
 
 test: unit pending signoff
 

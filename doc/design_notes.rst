@@ -134,9 +134,9 @@ Input clamps and the break-before-make half cycle
 
 With every gate break-before-make, a current-mode retrim left the input pin
 open for half a clock cycle between S5 and S6 opening and S11 and S12 closing,
-and a 0.5 uA source moved its 2 pF pin by 1.03 V (the single modes bench of the time, tt). The clamps
-now close on the same rising edge that opens S5 and S6. On the way back to
-CURR, X is open for the half cycle between S3 and S4 opening and S5 and S6
+and a 0.5 uA source moved its 2 pF pin by 1.03 V (the single modes bench of
+the time, tt). The clamps now close on the same rising edge that opens S5 and
+S6. On the way back to CURR, X is open for the half cycle between S3 and S4 opening and S5 and S6
 closing, and it ran towards a rail, so the pin jumped 168 mV when S5 and S6
 closed on it while the clamp opened on the same edge. The clamps now stay
 closed until the next rising edge, so X settles against the clamped pin first.
@@ -200,4 +200,29 @@ an estimate of 5 fF of standard-cell gate and 10 fF of wire. The lowest cmp
 voltage is now -45.8 mV and the highest 1.127 V, with code 32 and 0.75 mV of
 offset after trim, as before (bench trim, ss_cold, no mismatch, 2026-12-24,
 commit ee23fb3, with cmp saved in a copy of the run's deck).
+
+Y gates switched on one edge
+----------------------------
+
+To check that bench modes_volt can fail, S1 and S2 were made to switch
+together on the rising edge in a copy of the tree, by a patch whose first
+lines mark it as a deliberate test bug::
+
+    -    assign sw_y_in = target_rise[Y_IN] && target_fall[Y_IN];
+    -    assign sw_y_cm = target_rise[Y_CM] && target_fall[Y_CM] || (early && !vm);
+    +    assign sw_y_in = target_rise[Y_IN];
+    +    assign sw_y_cm = target_rise[Y_CM] || (early && !vm);
+
+The four gap rows failed. At each Y change, and when EN fell in VOLT, the
+closing gate's level shifter output rose through 0.5 V 1.9 ns before the
+opening gate's fell through it, against at least 2500 ns. In an earlier run of
+the same fault with the waveforms saved (commit 8696e2e), VCM carried peaks of
+72 and 75 uA during the overlap. The charge rows passed. The overlap lasts a few
+nanoseconds, so it moves about as much charge as the Y node and the gate
+charge do in a clean change, 0.008 to 0.033 pC against 0.1. The charge rows
+therefore catch only an overlap of about 10 ns or more, and the gap rows
+catch a gate on the wrong edge. Clean, the gaps are 4998 ns at each change
+and 37498 ns from EN falling to S2 closing after EN rises again, and the
+largest charge is 0.034 pC (bench modes_volt, tt, 2026-12-24, commit b224ca1,
+both runs).
 

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it
 and who saw only the requirements and the plan. They worked concrete cases
 through it by hand and reported only faults that they could show. The table
-keeps each finding with its fix and the run that covers it. Status is as of
+keeps each finding with its fix and the run that covers it. Findings R11 to
+R16 come from a later review of the first landing, read as built and simulated
+outside CI. Status is as of
 the run named under Coverage. A finding is closed only where that run shows it.
 
 .. list-table::
@@ -126,3 +128,68 @@ the run named under Coverage. A finding is closed only where that run shows it.
      - The first trim runs took 150 to 190 s each on one thread. In the CI
        run at commit e6b241e the trim run at tt took 220 s with eight runs
        sharing the cores, and the whole of .ci/run 41 minutes.
+   * - R11
+     - With EN low and CLK not yet running the clamp enable decoded mode
+       synchronisers that had no reset, so it was unknown in Icarus and random
+       in silicon, where a 1.5 V sensor could meet VCM through S11.
+     - serious
+     - In reset the controller drives S2, S5, S6 and the clamps from the mode
+       pins without the clock, and resets the synchronisers with EN. Every
+       other output is reset by EN.
+     - Row modes_power_up_pin: CM selected and the clock held for five cycles
+       after the supply ramp, EN rising while the clock is held, then trim and
+       CURR, 11.6 mV against 50 (bench modes_curr, tt, schematic, 2026-12-24, commit b224ca1). Row
+       logic_reset waits for the controller's own bench (pending).
+   * - R12
+     - Leaving CURR by the mode pins dropped the clamps, and the current source
+       drove its pin towards a junction.
+     - serious
+     - The clamps follow the last selected mode in PARK and TRIM, current mode
+       until voltage mode is selected. The memory does not survive EN low,
+       where the clamps follow the pins.
+     - Rows modes_curr_park_pin and modes_park_curr_pin: 2.2 and 13.7 mV
+       against 50, and rows modes_curr_park_vcm and modes_park_curr_vcm: 0.46
+       and 0.19 pC against 2 (bench modes_curr, tt, schematic, 2026-12-24, commit b224ca1).
+   * - R13
+     - EN falling reset every switch target at once, so in VOLT S1 opened and
+       S2 closed on the same event, and in CURR S5 and S6, S3 and S4 and the
+       clamps all changed at once.
+     - minor
+     - EN falling opens S1 and S7 to S10 at once and closes S3 and S4 at once.
+       S2, S5, S6 and the clamps follow the pins (S2 closed unless VM is
+       selected, the others closed while CM alone is selected), so in CURR
+       they stay as they were. The parked set closes on the first falling
+       edge after reset ends rather than while EN is low, because a gate
+       that closed on a clock edge in reset would need a flop that is unknown
+       at power-up until the clock runs.
+     - Row modes_en_low_gap: 37498 ns from S1 opening to S2 closing after EN
+       rises again, and rows modes_volt_en_low_vcm and
+       modes_volt_en_high_vcm: 0.0000004 and 0.024 pC against 0.1
+       (bench modes_volt, tt, schematic, 2026-12-24, commit b224ca1). In CURR, rows modes_curr_en_low_vcm and
+       modes_curr_en_high_vcm: 0.55 and 1.12 pC against 2, and row
+       modes_retrim_pin: 2.3 mV against 50 (bench modes_retrim, tt, schematic, 2026-12-24, commit b224ca1).
+       The switching rule waits for an independent review (pending).
+   * - R14
+     - The modes bench judged the mean VCM current over 40 us, which hides a
+       short overlap; the sensor was off the pins where gates moved, and the
+       control edges fell on clock edges.
+     - serious
+     - Benches modes_volt, modes_curr and modes_retrim keep each source on the
+       pins throughout, place every control edge 2.5 us from a clock edge,
+       and judge each change by the charge from VCM and the sensor pins, the
+       pin excursion, and the gap between the Y gates from their level
+       shifter outputs.
+     - With S1 and S2 switched on one edge in a copy of the tree, the four gap
+       rows failed at -1.9 ns against at least 2500, and the charge rows
+       passed, since an overlap of a few ns moves no more charge than a clean
+       change (see the design notes). Clean, the gaps are 4998 ns and the
+       voltage-mode charges at most 0.034 pC (bench modes_volt, tt, schematic, 2026-12-24, commit b224ca1).
+   * - R16
+     - The comparator's decision node undershot to -0.53 V at each decision
+       because no controller input carried a load.
+     - minor
+     - Each controller input in the cosimulation carries 15 fF, 5 fF of
+       standard-cell gate and 10 fF of wire.
+     - Lowest cmp voltage -45.8 mV (bench trim, ss_cold, no mismatch,
+       2026-12-24, commit ee23fb3, cmp saved in a copy of the deck).
+
