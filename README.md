@@ -113,7 +113,7 @@ it uses and calls `make test`.
 | TRIM | two cycles after EN rises | VCM | R_X | 1 MOhm trim loads, comparator on |
 | VOLT | VM = 1, CM = 0 after trim | INP, INM | R_X | OUTP, OUTM |
 | CURR | CM = 1, VM = 0 after trim | VCM | INP, INM | OUTP, OUTM |
-| reset | EN low, until two clock cycles after EN rises | open | R_X, and INP, INM while CM alone is selected | open |
+| reset | EN low, until two clock cycles after EN rises | VCM, open while VM is selected | R_X, and INP, INM while CM alone is selected | open |
 
 S11 and S12 tie INP and INM to VCM in PARK and TRIM while the last mode
 selected was current mode, until voltage mode is selected, so leaving CURR by
@@ -122,15 +122,18 @@ before they make: they open on a rising clock edge and close on the next
 falling edge. The X gates and the clamps make before they break, so the
 conveyor loop is never open and a current-source input never floats.
 
-EN falling opens S1, S2 and S7 to S10 at once and closes S3 and S4 at once.
-While EN is low, S5, S6, S11 and S12 are driven from the mode pins without the
-clock, closed while CM alone is selected, so every controller output is known
-at power-up before CLK runs. The gates therefore need no clock after EN falls,
-and CLK may stop. CM must stay selected while EN is low for the clamps to hold
-a current source, because the last selected mode is not kept through reset.
-The parked set (S2, S9 and S10) closes on the first falling clock edge after
-reset ends, two and a half cycles after EN rises. CLK therefore need not run
-after EN falls, but it must run from EN rising for the parked set to close.
+EN falling opens S1 and S7 to S10 at once and closes S3 and S4 at once. While
+EN is low, and for two cycles after reset ends, S2 is closed unless VM is
+selected, and S5, S6, S11 and S12 are closed while CM alone is selected, all
+driven from the mode pins without the clock. Every controller output is
+therefore known at power-up before CLK runs, and in CURR nothing but the
+output gates opens when EN falls. CM must stay selected while EN is low for
+the clamps to hold a current source, because the last selected mode is not
+kept through reset.
+
+CLK need not run after EN falls, and it may stop. It must run from EN rising:
+S9 and S10, and S2 where VM is selected, close on the first falling clock
+edge after reset ends, two and a half cycles after EN rises.
 
 After EN rises the controller synchronises it for two cycles, holds the trial
 code 100000 for five cycles while the 1 MOhm loads and the comparator settle,
