@@ -134,9 +134,9 @@ Input clamps and the break-before-make half cycle
 
 With every gate break-before-make, a current-mode retrim left the input pin
 open for half a clock cycle between S5 and S6 opening and S11 and S12 closing,
-and a 0.5 uA source moved its 2 pF pin by 1.03 V (bench modes, tt). The clamps
-now close on the same rising edge that opens S5 and S6. On the way back to
-CURR, X is open for the half cycle between S3 and S4 opening and S5 and S6
+and a 0.5 uA source moved its 2 pF pin by 1.03 V (the single modes bench of
+the time, tt). The clamps now close on the same rising edge that opens S5 and
+S6. On the way back to CURR, X is open for the half cycle between S3 and S4 opening and S5 and S6
 closing, and it ran towards a rail, so the pin jumped 168 mV when S5 and S6
 closed on it while the clamp opened on the same edge. The clamps now stay
 closed until the next rising edge, so X settles against the clamped pin first.
@@ -186,3 +186,65 @@ THD at 1.2 V common mode is -63.5 dB at tt, -60.8 dB at ss_cold and -64.6 dB at
 ff_hot, and at 1.5 V -66.6, -65.1 and -66.7 dB (signoff sim of vm_thd at
 vic=1.2 and 1.5, schematic, 2026-12-24). Rows thd_cm_low and thd_cm_high hold
 both ends at every corner.
+Clamps and gates in reset
+-------------------------
+
+The clamp enable was decoded from mode synchronisers that had no reset, so
+with EN low and CLK not yet running it was unknown in Icarus and random in
+silicon, where a 1.5 V sensor could meet VCM through S11 and S12. Leaving CURR
+by the mode pins also dropped the clamps, because they followed CM, and the
+0.5 uA source then drove its 2 pF pin towards a junction. The controller now
+keeps the last selected mode for the clamps in PARK and TRIM (current mode
+until voltage mode is selected), and in reset it drives S2, S5, S6 and the
+clamps straight from the mode pins.
+
+EN falling used to reset every switch target at once, so in VOLT S1 opened
+and S2 closed on the same event. A gate that closes on a clock edge while EN
+is low needs a flop that EN does not reset, and such a flop is unknown at
+power-up until the clock runs, which the reset test counts as an unknown
+output. EN low therefore opens S1 and S7 to S10 at once and keeps them open
+until the first falling edge after reset ends. The first version also opened
+S2 in reset. With CM selected, X was then held through S5, S6 and the clamps
+at VCM while Y floated, the op-amp drove X against the clamps, and VCM
+delivered 124 pC between EN falling and S5 and S6 opening in the retrim
+(bench modes_retrim, tt, 2026-12-24, commit 8696e2e, in a copy of the run with
+a 100 ns step, because the bench's own run stopped there with "timestep too
+small"). S2 now stays closed in reset unless VM is selected. S1 is open
+throughout reset, so S2 can close at once without an overlap.
+
+Comparator decision node
+------------------------
+
+The cmp net carried only the cosimulation's input bridge, and the down
+shifter's output rang to -0.53 V at each decision in the review of the first
+landing (bench trim, ss_cold, no mismatch). Every controller input in bench/controller.inc now carries 15 fF,
+an estimate of 5 fF of standard-cell gate and 10 fF of wire. The lowest cmp
+voltage is now -45.8 mV and the highest 1.127 V, with code 32 and 0.75 mV of
+offset after trim, as before (bench trim, ss_cold, no mismatch, 2026-12-24,
+commit ee23fb3, with cmp saved in a copy of the run's deck).
+
+Y gates switched on one edge
+----------------------------
+
+To check that bench modes_volt can fail, S1 and S2 were made to switch
+together on the rising edge in a copy of the tree, by a patch whose first
+lines mark it as a deliberate test bug::
+
+    -    assign sw_y_in = target_rise[Y_IN] && target_fall[Y_IN];
+    -    assign sw_y_cm = target_rise[Y_CM] && target_fall[Y_CM] || (early && !vm);
+    +    assign sw_y_in = target_rise[Y_IN];
+    +    assign sw_y_cm = target_rise[Y_CM] || (early && !vm);
+
+The four gap rows failed. At each Y change, and when EN fell in VOLT, the
+closing gate's level shifter output rose through 0.5 V 1.9 ns before the
+opening gate's fell through it, against at least 2500 ns. In an earlier run of
+the same fault with the waveforms saved (commit 8696e2e), VCM carried peaks of
+72 and 75 uA during the overlap. The charge rows passed. The overlap lasts a few
+nanoseconds, so it moves about as much charge as the Y node and the gate
+charge do in a clean change, 0.008 to 0.033 pC against 0.1. The charge rows
+therefore catch only an overlap of about 10 ns or more, and the gap rows
+catch a gate on the wrong edge. Clean, the gaps are 4998 ns at each change
+and 37498 ns from EN falling to S2 closing after EN rises again, and the
+largest charge is 0.034 pC (bench modes_volt, tt, 2026-12-24, commit b224ca1,
+both runs).
+
