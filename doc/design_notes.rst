@@ -186,6 +186,7 @@ THD at 1.2 V common mode is -63.5 dB at tt, -60.8 dB at ss_cold and -64.6 dB at
 ff_hot, and at 1.5 V -66.6, -65.1 and -66.7 dB (signoff sim of vm_thd at
 vic=1.2 and 1.5, schematic, 2026-12-24). Rows thd_cm_low and thd_cm_high hold
 both ends at every corner.
+
 Clamps and gates in reset
 -------------------------
 
@@ -248,3 +249,37 @@ and 37498 ns from EN falling to S2 closing after EN rises again, and the
 largest charge is 0.034 pC (bench modes_volt, tt, 2026-12-24, commit b224ca1,
 both runs).
 
+
+Core layout against the rules
+-----------------------------
+
+The first DRC run of the core failed M4.d, the least Metal4 area, on spines
+that carried a single track (the Y and X_FB ports). Every spine now runs at
+least 1 um. It also failed LU.a in the row of I_B sources, which had six
+fingers, about 41 um, between well ties. Ties now sit at most four fingers
+apart, and the op-amp load group, which had six fingers between substrate
+ties without a DRC error, got the same spacing (signoff run of
+signoff/core.toml, 2026-12-24).
+
+The project's LU.b measurement first reported no violation on a layout with
+no substrate tie at all, because KLayout's Region.interacting returns nothing
+when it is given the same region object. The tie region is now copied before
+the test, and the case without a tie is one of the tests of layout/rules.py.
+
+Trim bench run time
+-------------------
+
+A trim run on the extracted core took 345 s at tt without mismatch while
+other runs shared the machine (signoff sim, 2026-12-24, commit cb4aa3d). Its
+statistics, from a copy of that run with the step limit removed, show where
+the time goes: 12,858 accepted and 4,200 rejected time points, 55,104 Newton
+iterations, and 233 of 292 s spent loading the device models. The step limit
+is therefore not what costs time: 200 ns in place of 50 ns took 276 s, and no
+limit 293 s. The steps are short because ngspice lowers trtol to 1 whenever an
+XSPICE device is present, here the controller's bridges. With trtol back at 7
+(`set xtrtol=7`) a run took 177 s with a 200 ns limit and 151 s with 50 ns,
+with the same figures to five digits where it finished, but the 50 ns run
+stopped with "timestep too small" at the clock edge at 140 us. A change that
+makes a run fail on one sample in two trials cannot go into 61 runs, so the
+bench keeps trtol at 1 and the 50 ns limit, and the CI time stays open in the
+pending list (copies of run tt of bench trim, 2026-12-24, one run each).
