@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had no part in it
 and who saw only the requirements and the plan. They worked concrete cases
 through it by hand and reported only faults that they could show. The table
 keeps each finding with its fix and the run that covers it. Findings R11 to
-R16 come from a later review of the first landing, read as built and simulated
+R17 come from a later review of the first landing, read as built and simulated
 outside CI. Status is as of
 the run named under Coverage. A finding is closed only where that run shows it.
 
@@ -184,6 +184,20 @@ the run named under Coverage. A finding is closed only where that run shows it.
        passed, since an overlap of a few ns moves no more charge than a clean
        change (see the design notes). Clean, the gaps are 4998 ns and the
        voltage-mode charges at most 0.034 pC (bench modes_volt, tt, schematic, 2026-12-24, commit b224ca1).
+   * - R15
+     - The op-amp's cascoded mirror load stacked two nMOS gate-source
+       voltages on the pair's diode side, so with an input below about 1.0 V
+       the pair left saturation. At 1.2 V common mode and 0.5 V peak
+       differential THD was -34.9 dB at tt and -12.4 dB at ss_cold.
+     - serious
+     - A low-voltage cascode load with its cascode gates on vbnc, and a
+       deeper weak-inversion device for the current amplifier's common
+       source, which lowers the op-amp output side (see the design notes).
+     - Rows thd_cm_low and thd_cm_high at every corner: -60.8 dB worst at
+       1.2 V and -65.1 dB at 1.5 V (ss_cold) on the schematic, and -57.9 dB
+       at 1.35 V on the extracted core at ss_cold (signoff sim of vm_thd,
+       2026-12-24). At the crossings, -58.8 dB worst (ss, -40 C, res and cap
+       bcs). The CI figures are in the README.
    * - R16
      - The comparator's decision node undershot to -0.53 V at each decision
        because no controller input carried a load.
@@ -192,4 +206,13 @@ the run named under Coverage. A finding is closed only where that run shows it.
        standard-cell gate and 10 fF of wire.
      - Lowest cmp voltage -45.8 mV (bench trim, ss_cold, no mismatch,
        2026-12-24, commit ee23fb3, cmp saved in a copy of the deck).
-
+   * - R17
+     - A clean-clone run of .ci/run took 53 minutes against the 30 minute aim,
+       the 61 trim runs most of it.
+     - budget
+     - The modes bench is split into three shorter benches that run in
+       parallel. The trim bench's time step trials (step limit, trtol) are in
+       the design notes: trtol 7 halves a run but stopped one trial run, so
+       it is not taken.
+     - Open, in the pending list as ci_time, with the time of the latest
+       clean-clone run in the README.
