@@ -216,3 +216,107 @@ the run named under Coverage. A finding is closed only where that run shows it.
        it is not taken.
      - Open, in the pending list as ci_time, with the time of the latest
        clean-clone run in the README.
+
+Review of the switching change
+------------------------------
+
+The controller's switching rules after R11 to R13 (the X gates and clamps
+make before they break, the clamps follow the last selected mode, and in
+reset S2, S5, S6 and the clamps follow the mode pins) were read by a reviewer
+who had no part in them, against the specification and the plan, at commit
+afb9f54. Each case was simulated in Icarus with a scratch testbench around
+the controller alone, except G and H, which were worked by hand. Nothing was
+run in ngspice. Every finding below is open, and each is listed in
+signoff/pending until a run closes it. Times are in us, with rising clock
+edges at 5 + 10k and pin edges 2.5 us from a clock edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix to try
+     - Coverage
+   * - S1
+     - VM falls and EN falls before the change takes effect (VM low at 202.5,
+       EN low at 207.5). S1 opens and S2 closes on the same event, because
+       S2's reset term is the raw pin, so a sensor meets VCM for the level
+       shifters' skew.
+     - minor
+     - Close S2 in reset only after S1's level shifter output has fallen.
+     - A modes_volt case with VM falling 2.5 us before EN, on the charge and
+       gap rows.
+   * - S2
+     - CM falls, or VM rises, in CURR and EN falls before the change takes
+       effect. On EN falling S5 and S6 open and S3 and S4 close on the same
+       event, and the clamps stay open.
+     - minor
+     - In reset, decode S5, S6 and the clamps as "VOLT alone not selected".
+     - A modes_retrim case with CM falling 2.5 us before EN.
+   * - S3
+     - CM falls while EN is low (EN low at 202.5, CM low at 222.5). S5, S6
+       and the clamps open together and the current-source pin has no path
+       until CM returns or the clock runs, which is R12's failing case again.
+     - serious
+     - As S2. The datasheet must then say that the clamps tie the pins to
+       VCM in reset when neither mode pin is set.
+     - A modes_retrim case with CM falling 20 us into EN low, on the pin row.
+   * - S4
+     - CM rises one to two cycles after EN rises. The pin-decoded S5, S6 and
+       clamp terms end at the fourth rising edge, before the registered clamp
+       target exists, and the pin is left unheld for 10 to 20 us.
+     - minor
+     - Keep the pin-decoded terms until the registered clamp target is set.
+     - An Icarus case with CM rising after each of the first four edges.
+   * - S5
+     - VOLT selected while clamped (CURR, PARK by CM falling, then VM; or CM
+       and then VM during TRIM). S1 closes on a falling edge while the clamps
+       are held until the next rising edge, so the sensor meets VCM through
+       S11 for 5 us.
+     - minor
+     - Release the held clamp when S2 opens for the voltage mode.
+     - A modes_volt case CURR to PARK to VOLT with the sensor applied at VM
+       rising, on the charge row.
+   * - S6
+     - Y floats for the whole of reset with VM selected, and without a bound
+       at power-up with the clock held. Every S1 and S2 handover floats Y for
+       half a cycle, which the plan's own rule sets.
+     - minor
+     - Close S2 in reset through the interlock of S1, or record the float as
+       intended.
+     - The Y node during EN low in modes_volt.
+   * - S7
+     - S2, S5, S6 and the clamps each hold through EN falling only because
+       one term clears while another sets, so a short glitch can reach the
+       level shifters in gates (worked by hand; zero-delay Icarus cannot
+       show it).
+     - minor
+     - A gate-level run with delays after synthesis; reset those flops to 1
+       where it shows a glitch.
+     - The controller's gate-level reset test.
+   * - S8
+     - The README said at commit afb9f54 that EN falling opens S2, and that
+       the parked set closes two and a half cycles after EN rises. The code
+       keeps S2 closed unless VM is set, and the set closes on the second
+       falling edge, 1.5 to 2.5 cycles after EN rises.
+     - minor
+     - The first statement was corrected at commit 174ce21. The second is
+       corrected with this table.
+     - Icarus runs of EN rising with VM and with neither pin set.
+   * - S9
+     - With EN declared low and never toggled, every output stays unknown in
+       Icarus.
+     - none
+     - The reset test drives EN from unknown or high to low.
+     - Row logic_reset, when its test is written.
+
+Found sound, by the same Icarus runs: power-up with the clock held and CM
+selected, VM selected or neither; every output known after reset with the
+clock running and held, given an EN edge; EN rising in each mode; TRIM to VOLT
+and to CURR; VOLT to PARK and back; CURR to PARK and back, including a
+one-cycle PARK; CURR to VOLT and VOLT to CURR directly; VM = CM = 1; EN falling
+with the pins held, in VOLT, in CURR and mid-trim, and EN low and high again
+within one cycle; mode pins changing during TRIM from the second step on; the
+clock stopping after EN falls.

@@ -151,7 +151,8 @@ kept through reset.
 
 CLK need not run after EN falls, and it may stop. It must run from EN rising:
 S9 and S10, and S2 where VM is selected, close on the first falling clock
-edge after reset ends, two and a half cycles after EN rises.
+edge after reset ends, the second falling edge after EN rises, 1.5 to 2.5
+cycles after it depending on where EN rises in the cycle.
 
 After EN rises the controller synchronises it for two cycles, holds the trial
 code 100000 for five cycles while the 1 MOhm loads and the comparator settle,
