@@ -196,8 +196,9 @@ the run named under Coverage. A finding is closed only where that run shows it.
      - Rows thd_cm_low and thd_cm_high at every corner: -60.8 dB worst at
        1.2 V and -65.1 dB at 1.5 V (ss_cold) on the schematic, and -57.9 dB
        at 1.35 V on the extracted core at ss_cold (signoff sim of vm_thd,
-       2026-12-24). At the crossings, -58.8 dB worst (ss, -40 C, res and cap
-       bcs). The CI figures are in the README.
+       2026-12-24). At the crossings, -46.1 dB worst at 1.2 V (ss, -40 C,
+       3.0 V, res and cap bcs), met with 6 dB to spare (see Crossings of
+       the ranges). The CI figures are in the README.
    * - R16
      - The comparator's decision node undershot to -0.53 V at each decision
        because no controller input carried a load.

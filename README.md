@@ -96,13 +96,16 @@ rows of the trim, or tt alone where the row says so in signoff/libpima.toml.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the IP at typical: start-up trim from power-up, a 10 kHz signal in voltage mode, current mode with a retrim, and back, and prints its figures |
+| `make sim` | runs the three mode benches at typical: start-up trim from power-up, a 10 kHz signal in voltage mode, current mode with a retrim, the mode changes and back, and prints their figures |
 | `make layout` | writes the core's layout, build/layout/core.gds, from layout/core.py (KLayout and the kit's PCells) |
 | `make layout-png` | redraws doc/core_layout.png from that layout with layout/plot.py |
-| `make test` | builds the controller for cosimulation, runs the project's own tests, prints signoff/pending and runs `signoff run signoff/libpima.toml` whole |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the core's layout with layout/rules.py |
+| `make crossings` | runs the shortest benches once at the crossings of the specification's ranges (crossings/libpima.toml), outside CI; the results are in doc/crossings.rst |
+| `make test` | builds the controller for cosimulation and the core's layout, runs the project's own tests and `make rules`, prints signoff/pending, and runs `signoff run` whole on signoff/core.toml and signoff/libpima.toml |
 
 The project needs `signoff`, the sign-off tool on the design machines, with
-ngspice 45, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+ngspice 45, Icarus Verilog 13, KLayout with its Python module and the IHP
+SG13G2 kit under `$PDK_ROOT`. Only a
 run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what else
 it uses and calls `make test`.
 
