@@ -121,3 +121,73 @@ Results
      - 12.2
      - 16.1
      - 12.1
+   * - Trim span, mV (trim_dac)
+     - at least 63 at tt only
+     - 75.4
+     - 58.5
+     - 43.8
+     - 56.8
+     - 73.7
+   * - Largest trim step, mV (trim_dac)
+     - at most 1.1 at tt only
+     - 1.197
+     - 0.929
+     - 0.696
+     - 0.902
+     - 1.169
+   * - Trim code, no mismatch (trim)
+     - reported
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+   * - Cycles from EN to DONE (trim)
+     - at most 16
+     - 14.5
+     - 14.5
+     - 14.5
+     - 14.5
+     - 14.5
+   * - Offset after trim, mV, no mismatch (trim)
+     - within 4
+     - -0.599
+     - -0.465
+     - -0.348
+     - -0.451
+     - -0.585
+   * - CMRR after trim, dB, no mismatch (trim)
+     - at least 46
+     - 100.6
+     - 108.6
+     - 110.1
+     - 102.7
+     - 107.0
+   * - Supply current, uA (trim)
+     - at most 60 at tt only
+     - 36.5
+     - 36.4
+     - 37.0
+     - 36.5
+     - 37.4
+
+Every block works at every crossing, and every row that the specification
+holds at every corner is met there. Three rows that the specification sets at
+typical only are outside their limits at some crossings, as the plan expects:
+
+- The transconductance is 2/R_X and follows the rhigh sheet resistance, from
+  4.31 uA/V (ss, -40 C, typical passives) to 7.57 uA/V (ff, 85 C, bcs). Its
+  error against 2/R_X at the same corner stays within 0.64%.
+- The trim unit is a fixed share of IREF, so the input-referred span and step
+  follow R_X: the span falls to 43.8 mV at ff, 85 C, 3.0 V with bcs passives,
+  and the step rises to 1.197 mV at ss, -40 C with typical passives. The
+  untrimmed offset, mostly Z current mismatch, follows R_X in the same way,
+  so the span still covers it. This has not been shown with mismatch at the
+  crossings: the 20-sample runs are made at the signed-off corners only.
+- THD at 1.2 V common mode is -46.1 dB at ss, -40 C, 3.0 V with bcs passives,
+  the least margin of any THD figure (6 dB), because the low R_X carries the
+  largest X current while the slow, cold op-amp pair has the least headroom.
+
+Not run at the crossings: the noise, comparator offset and mode benches, and
+the project's block test cases in tests/, which run at the three signed-off
+corners only.
