@@ -8,8 +8,10 @@ shortest bench was run once at each of them, outside CI, by `make crossings`
 (crossings/libpima.toml, which adds these corners to the signed-off
 configuration). Every run simulates the extracted core with the rest of the
 amplifier on its schematic, without mismatch. The runs were made on
-2026-12-24 at commit 1367674 for the analog benches and later commits for the
-trim bench, whose circuit was the same.
+2026-12-24 by one `make crossings`: the analog benches on the tree of commit
+cb4aa3d (the drawn core and the op-amp with its low-voltage cascode load), and
+the trim runs, which came last, on the tree of commit a45891a, with the
+reworked controller.
 
 .. list-table::
    :header-rows: 1
