@@ -29,68 +29,88 @@ Z_P of one conveyor with Z_M1 of the other, giving 2 Vd/R_X.
 
 ## Results
 
-Not signed off: the last signoff run ended SIGNOFF OPEN, and
-[signoff/pending](signoff/pending) lists every open item. The core is now
-drawn, and every bench simulates its extraction in place of its schematic. The
-main table below is older and was taken on the schematic with estimated wire
-loads, before the core was drawn and before the op-amp got its low-voltage
-cascode load.
+Not signed off. The tables below are signoff's spec/table.md of the two
+configurations from one run of `.ci/run` on a clean clone of commit a45891a
+(2026-12-24, empty HOME, 67 minutes while one `make crossings` run shared the
+machine), copied as printed. signoff/core.toml ended SIGNOFF PASS. The run of
+signoff/libpima.toml ended SIGNOFF FAIL on one row, modes_curr_en_high_vcm
+(5.87 pC against 2), which is now listed in [signoff/pending](signoff/pending)
+with every other open item, so the same run now ends SIGNOFF OPEN. Its faults
+check passed.
 
-On the extracted core, with the rest of the amplifier on its schematic, single
-`signoff sim` runs at commit 38b3bdd on 2026-12-24 gave the figures below at
-tt, ss_cold and ff_hot. The trim and modes benches were not rerun.
-
-| Bench | Figure | tt | ss_cold | ff_hot | Unit |
-|---|---|---|---|---|---|
-| vm_dc | gm_uav | 5.0107 | 3.4609 | 7.6221 | uA/V |
-| vm_dc | gm_error_pct | 0.304 | 0.732 | 0.031 | % |
-| vm_ac | bw_khz | 482.1 | 759.1 | 239.6 | kHz |
-| cm_dc | gain | -2.0077 | -2.0045 | -2.0086 | A/A |
-| vm_thd | thd_db | -61.7 | -57.9 | -62.4 | dB |
-| vm_noise | vn_nv | 432.4 | 573.2 | 308.8 | nV/rtHz |
-| loop | pm_deg, least | 77.0 | 92.1 | 75.1 | deg |
-| startup | settle_us | 14.7 | 18.4 | 11.4 | us |
-
-The table below is signoff's spec/table.md from the CI run of 2026-12-24 at
-commit 460785a (`.ci/run` on a clean clone with nothing beside it and an empty
-HOME, 36 minutes, SIGNOFF OPEN), copied as it printed it. The CI run at commit
-e6b241e printed the same table. Where names the corner, or corner and mismatch sample, of
-the worst figure, and Least and Greatest span the runs of the row: tt, ss_cold
-and ff_hot, with 20 mismatch samples at each for the offset, cycle and CMRR
-rows of the trim, or tt alone where the row says so in signoff/libpima.toml.
+Every bench that includes the core simulated the core's capacitance
+extraction, with the bias, gates, trim DACs, comparator and level shifters on
+their schematics. The Status column says "on the schematic" for every row,
+because a configuration of kind models does not tell an extracted block from a
+schematic one. Where names the corner, or corner and mismatch sample, of the
+worst figure, and Least and Greatest span the runs of the row: tt, ss_cold and
+ff_hot, with 20 mismatch samples at each for the offset, cycle and CMRR rows of
+the trim, or tt alone where the row says so in signoff/libpima.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| voltage-mode transconductance, 2/R_X with R_X = 400 kOhm | at least 4.85, at most 5.15 | 5.0038 | uA/V | tt | 5.0038 | 5.0038 | met on the schematic |
-| voltage-mode transconductance against 2/R_X, with R_X simulated at the same corner | at least -3, at most 3 | 0.46068 | % | ss_cold | -0.03858 | 0.46068 | met on the schematic |
-| VDD and VDDD current plus the reference current, voltage mode after trim, from a transient | at most 60 | 36.066 | uA | tt | 36.066 | 36.066 | met on the schematic |
-| voltage-mode input offset after start-up trim, extracted core | at least -4, at most 4 | -0.77826 | mV | ss_cold sample 5 | -0.77826 | 0.6681 | met on the schematic |
-| offset_trimmed_stretch | at least -1.5, at most 1.5 | -0.77826 | mV | ss_cold sample 5 | -0.77826 | 0.6681 | met on the schematic (stretch) |
-| voltage-mode input offset before trim, reported only | no limit | 0.85368 | mV | tt sample 1 | -25.925 | 26.663 | measured on the schematic (stretch) |
-| clock cycles from enable to trim done, transistors with logic | at most 16 | 14.501 | cycles | ss_cold sample 9 | 14.501 | 14.501 | met on the schematic |
-| voltage-mode DC CMRR after trim over 1.2 to 1.5 V, worst mismatch sample | at least 46 | 69.746 | dB | tt sample 4 | 69.746 | 116.26 | met on the schematic |
-| voltage-mode -3 dB bandwidth into 100 kOhm and 10 pF, extracted core | at least 50 | 245.13 | kHz | ff_hot | 245.13 | 856.84 | met on the schematic |
-| THD at 10 kHz and 0.5 V peak differential | at most -40 | -60.344 | dB | ss_cold | -65.541 | -60.344 | met on the schematic |
-| current-mode gain, outputs held at mid-supply | at least -2.04, at most -1.96 | -2.0079 | A/A | ff_hot | -2.0079 | -2.0041 | met on the schematic |
-| input-referred noise at 10 kHz, estimated from .noise | at most 400 | 566.64 | nV/rtHz | ss_cold | 306.79 | 566.64 | missed on the schematic (stretch) |
+| voltage-mode transconductance, 2/R_X with R_X = 400 kOhm | at least 4.85, at most 5.15 | 5.0083 | uA/V | tt | 5.0083 | 5.0083 | met on the schematic |
+| voltage-mode transconductance against 2/R_X, with R_X simulated at the same corner | at least -3, at most 3 | 0.689 | % | ss_cold | -0.18082 | 0.689 | met on the schematic |
+| VDD and VDDD current plus the reference current, voltage mode after trim, from a transient | at most 60 | 37.046 | uA | tt | 37.046 | 37.046 | met on the schematic |
+| voltage-mode input offset after start-up trim, extracted core | at least -4, at most 4 | -1.1552 | mV | ss_cold sample 7 | -1.1552 | 0.66401 | met on the schematic |
+| offset_trimmed_stretch | at least -1.5, at most 1.5 | -1.1552 | mV | ss_cold sample 7 | -1.1552 | 0.66401 | met on the schematic (stretch) |
+| voltage-mode input offset before trim, reported only | no limit | 16.849 | mV | tt sample 1 | -21.46 | 33.846 | measured on the schematic (stretch) |
+| clock cycles from enable to trim done, transistors with logic | at most 16 | 14.501 | cycles | ss_cold sample 7 | 14.501 | 14.501 | met on the schematic |
+| voltage-mode DC CMRR after trim over 1.2 to 1.5 V, worst mismatch sample | at least 46 | 73.913 | dB | tt sample 8 | 73.913 | 105.93 | met on the schematic |
+| voltage-mode -3 dB bandwidth into 100 kOhm and 10 pF, extracted core | at least 50 | 239.76 | kHz | ff_hot | 239.76 | 798.76 | met on the schematic |
+| THD at 10 kHz and 0.5 V peak differential | at most -40 | -59.464 | dB | ss_cold | -62.496 | -59.464 | met on the schematic |
+| current-mode gain, outputs held at mid-supply | at least -2.04, at most -1.96 | -2.0071 | A/A | tt | -2.0071 | -2.0039 | met on the schematic |
+| input-referred noise at 10 kHz, estimated from .noise | at most 400 | 573.85 | nV/rtHz | ss_cold | 308.83 | 573.85 | missed on the schematic (stretch) |
 | comparator offset, input-referred, one sigma | at most 1 | 0.66393 | mV | tt, sigma of 20 samples | 0.66393 | 0.66393 | met on the schematic |
-| input-referred shift from code 0 to code 63, the +-32 mV of 64 one-millivolt codes about mid-rise | at least 63 | 66.249 | mV | tt | 66.249 | 66.249 | met on the schematic |
-| largest input-referred step between adjacent codes | at most 1.1 | 1.0516 | mV | tt | 1.0516 | 1.0516 | met on the schematic |
-| conveyor loop phase margin, both conveyors, both modes, in the whole amplifier | at least 45 | 71.675 | deg | ff_hot | 71.675 | 98.273 | met on the schematic |
-| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 17.389 | us | ss_cold | 11.066 | 17.389 | met on the schematic |
+| input-referred shift from code 0 to code 63, the +-32 mV of 64 one-millivolt codes about mid-rise | at least 63 | 66.221 | mV | tt | 66.221 | 66.221 | met on the schematic |
+| largest input-referred step between adjacent codes | at most 1.1 | 1.0511 | mV | tt | 1.0511 | 1.0511 | met on the schematic |
+| conveyor loop phase margin, both conveyors, both modes, in the whole amplifier | at least 45 | 74.952 | deg | ff_hot | 74.952 | 103.81 | met on the schematic |
+| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 17.901 | us | ss_cold | 10.445 | 17.901 | met on the schematic |
 | Verilog-A voltage-mode transconductance against the transistors at the same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
 | self-checking bench of the trim and mode logic around its model | at most 0 |  | failures |  |  |  | not measured |
 | outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | router DRC, antenna and unrouted nets after the stock flow | at most 0 |  | violations |  |  |  | not measured |
-| voltage-mode transconductance from a 10 kHz, 0.5 V peak signal after the start-up trim, transistors with logic | at least 4.85, at most 5.15 | 5.0064 | uA/V | tt | 5.0064 | 5.0064 | met on the schematic |
-| current-mode gain from a 10 kHz, 0.5 uA peak signal after a mode change, transistors with logic | at least -2.04, at most -1.96 | -1.9849 | A/A | tt | -1.9849 | -1.9849 | met on the schematic |
-| mean current between the inputs and VCM over the change from VOLT to PARK, a 1.5 V source against a 1.2 V VCM | at most 1 | 0.0023225 | uA | tt | 0.0023225 | 0.0023225 | met on the schematic |
-| mean current between the inputs and VCM over the change from PARK to CURR | at most 1 | 0.1844 | uA | tt | 0.1844 | 0.1844 | met on the schematic |
-| mean current between the inputs and VCM over the change from PARK back to VOLT | at most 1 | 0.0001378 | uA | tt | 0.0001378 | 0.0001378 | met on the schematic |
-| largest input pin excursion from VCM during a current-mode retrim with a 0.5 uA source applied | at most 50 | 27.088 | mV | tt | 27.088 | 27.088 | met on the schematic |
-| clock cycles from the second enable to trim done, in current mode | at most 16 | 14.001 | cycles | tt | 14.001 | 14.001 | met on the schematic |
+| voltage-mode transconductance from a 10 kHz, 0.5 V peak signal after the start-up trim, transistors with logic | at least 4.85, at most 5.15 | 5.0145 | uA/V | tt | 5.0145 | 5.0145 | met on the schematic |
+| current-mode gain from a 10 kHz, 0.5 uA peak signal after a power-up with the clock held, transistors with logic | at least -2.04, at most -1.96 | -2.0151 | A/A | tt | -2.0151 | -2.0151 | met on the schematic |
+| charge that VCM delivers from TRIM to VOLT at the end of the start-up trim, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0042913 | pC | tt | 0.0042913 | 0.0042913 | met on the schematic |
+| larger charge that either sensor pin delivers from TRIM to VOLT at the end of the start-up trim | at most 0.1 | 0.015491 | pC | tt | 0.015491 | 0.015491 | met on the schematic |
+| charge that VCM delivers from VOLT to PARK by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.014038 | pC | tt | 0.014038 | 0.014038 | met on the schematic |
+| larger charge that either sensor pin delivers from VOLT to PARK by the mode pins | at most 0.1 | 0.0058731 | pC | tt | 0.0058731 | 0.0058731 | met on the schematic |
+| charge that VCM delivers from PARK back to VOLT by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0043889 | pC | tt | 0.0043889 | 0.0043889 | met on the schematic |
+| larger charge that either sensor pin delivers from PARK back to VOLT by the mode pins | at most 0.1 | 0.026844 | pC | tt | 0.026844 | 0.026844 | met on the schematic |
+| charge that VCM delivers when EN falls in VOLT, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 4.4625e-07 | pC | tt | 4.4625e-07 | 4.4625e-07 | met on the schematic |
+| larger charge that either sensor pin delivers when EN falls in VOLT | at most 0.1 | 0.00454 | pC | tt | 0.00454 | 0.00454 | met on the schematic |
+| charge that VCM delivers when EN rises again after EN low in VOLT, until the parked set closes, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.012039 | pC | tt | 0.012039 | 0.012039 | met on the schematic |
+| larger charge that either sensor pin delivers when EN rises again after EN low in VOLT, until the parked set closes | at most 0.1 | 0.0079298 | pC | tt | 0.0079298 | 0.0079298 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from TRIM to VOLT, S2 opening and S1 closing | at least 2500 | 4998.1 | ns | tt | 4998.1 | 4998.1 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from VOLT to PARK by the mode pins, S1 opening and S2 closing | at least 2500 | 4998.1 | ns | tt | 4998.1 | 4998.1 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from PARK back to VOLT, S2 opening and S1 closing | at least 2500 | 4998.2 | ns | tt | 4998.2 | 4998.2 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from EN falling in VOLT, S1 opening, to S2 closing after EN rises again | at least 2500 | 37498 | ns | tt | 37498 | 37498 | met on the schematic |
+| charge that VCM delivers from TRIM to CURR at the end of the start-up trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0026248 | pC | tt | 0.0026248 | 0.0026248 | met on the schematic |
+| charge that VCM delivers from CURR to PARK by the mode pins (CM falls, VM stays low), a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.73148 | pC | tt | 0.73148 | 0.73148 | met on the schematic |
+| charge that VCM delivers from PARK back to CURR by the mode pins, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.001562 | pC | tt | 0.001562 | 0.001562 | met on the schematic |
+| charge that VCM delivers when EN falls in CURR with CM held, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.13766 | pC | tt | 0.13766 | 0.13766 | met on the schematic |
+| charge that VCM delivers when EN rises again with CM held, until S5 and S6 open, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 5.8696 | pC | tt | 5.8696 | 5.8696 | missed on the schematic |
+| charge that VCM delivers from TRIM to CURR at the end of the retrim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 4.109e-06 | pC | tt | 4.109e-06 | 4.109e-06 | met on the schematic |
+| largest input pin excursion from VCM from the end of the supply ramp, with CM selected and the clock held for five cycles, through the trim into CURR | at most 50 | 10.637 | mV | tt | 10.637 | 10.637 | met on the schematic |
+| largest input pin excursion from VCM from CURR to PARK by the mode pins | at most 50 | 2.0415 | mV | tt | 2.0415 | 2.0415 | met on the schematic |
+| largest input pin excursion from VCM from PARK back to CURR by the mode pins | at most 50 | 12.532 | mV | tt | 12.532 | 12.532 | met on the schematic |
+| largest input pin excursion from VCM from EN falling in CURR through the retrim back into CURR | at most 50 | 4.3026 | mV | tt | 4.3026 | 4.3026 | met on the schematic |
+| clock cycles from the second enable to trim done, in current mode | at most 16 | 14.251 | cycles | tt | 14.251 | 14.251 | met on the schematic |
+| THD at 10 kHz and 0.5 V peak differential about 1.2 V common mode | at most -40 | -58.692 | dB | ss_cold vic=1.2 | -61.4 | -58.692 | met on the schematic |
+| THD at 10 kHz and 0.5 V peak differential about 1.5 V common mode | at most -40 | -61.194 | dB | ss_cold vic=1.5 | -63.378 | -61.194 | met on the schematic |
+
+The core alone (signoff/core.toml, DRC, LVS and extraction passed, core area
+60,007 um2):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| largest X_FB to Y error of either conveyor, X loaded by R_X, Y at 1.35 V and 0.3 V either way differential; 1 mV is one trim step at the input and 0.17% of transconductance over that span | at most 1000 | 386.12 | uV | ss_cold | 263.11 | 386.12 | met |
+
+The crossings of the specification's ranges are in
+[doc/crossings.rst](doc/crossings.rst).
 
 ## Use
 
@@ -207,8 +227,8 @@ spines on its outer side.
 Substrate ties sit between the nMOS fingers and well ties between the pMOS
 fingers, so every diffusion is within 20 um of a tie in its own row. [signoff/core.toml](signoff/core.toml) signs the core off alone: DRC in
 the kit's KLayout deck, LVS against ip/core.spice, capacitance extraction and
-row follow on the extracted core at tt, ss_cold and ff_hot. Its whole run
-at commit 38b3bdd ended SIGNOFF PASS, with X_FB within 332 to 357 uV of Y. The
+row follow on the extracted core at tt, ss_cold and ff_hot. Its whole run in
+the CI run above ended SIGNOFF PASS, with X_FB within 263 to 386 uV of Y. The
 same
 extraction replaces the core's schematic in every bench of
 signoff/libpima.toml.
