@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 
 include rtl/Makefile.inc
 
-.PHONY: all sim test unit signoff pending rules layout layout-png crossings clean
+.PHONY: all sim test unit signoff pending rules layout layout-png crossings datasheet clean
 
 all: rtl layout
 
@@ -51,6 +51,14 @@ crossings: rtl layout
 	@for corner in $(CROSSING_CORNERS); do \
 	    $(SIGNOFF) sim crossings/libpima.toml trim --corner $$corner --samples 0 || echo "crossings: trim at $$corner missed a row or failed"; \
 	done
+
+# the datasheet's curves and characteristics table, from a whole run of
+# signoff/libpima.toml in build/ and the model sweeps; the results are committed
+DATASHEET_VALUES ?= build/signoff/libpima/spec/values.csv
+DATASHEET_RUN ?= the last run of signoff/libpima.toml in build/
+datasheet:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py $(DATASHEET_VALUES) build/model doc/datasheet "$(DATASHEET_RUN)"
 
 pending:
 	@echo "open items (signoff/pending):"

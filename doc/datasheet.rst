@@ -1,0 +1,259 @@
+libpima
+=======
+
+Microwatt instrumentation amplifier with programmable input mode, IHP SG13G2
+-----------------------------------------------------------------------------
+
+libpima is an instrumentation amplifier for the analog front end of a 3.3 V
+microcontroller. In voltage mode a differential input voltage gives a
+differential output current of 5 uA/V. In current mode a differential input
+current gives an output current of -2 times the input. Two mode pins select
+the mode, and a small controller on the 1.2 V supply trims the input offset
+with a 6-bit search each time the amplifier is enabled.
+
+The amplifier is built from two multiple-output second-generation current
+conveyors, after "Programmable input mode instrumentation amplifier using
+multiple output current conveyors", sections 2 and 3. In each conveyor an
+op-amp forces X_FB to follow Y, and a class-A current amplifier copies the X
+current to one positive and two negative Z outputs. The differential input
+appears across a 400 kOhm rhigh resistor R_X between the two X nodes, and each
+output sums Z_P of one conveyor with Z_M1 of the other, so the output current
+is 2 Vd/R_X. The op-amp senses X at its own X_FB node, which keeps the
+resistance of the X gates out of the transfer.
+
+Block diagram
+-------------
+
+::
+
+            VCM     INP                                   VMID
+             |       |      +-----------------------+      |
+             +--S2-+-S1-+--Y| conveyor A   Z_P -----+--+--S9--1M--+
+                   |  +-S5-X|  op-amp    Z_M1 --+   |  |          |
+                   |  +-S6-XFB  class-A  Z_M2 --|-->VMID |        comparator --> level_down --> controller
+             R_X --+-S3-----X|                  |   |  +--S7--> OUTP                         (VDDD)
+            400k   +-S4---XFB|  trim DAC A      |   |               ^                          |
+                                                |   +--S8--> OUTM   |   level_up <-- code, gates, strobe
+             conveyor B mirrors A through S1 to S6 to INM; S11 and S12 tie INP and INM to VCM
+
+In voltage mode the inputs drive Y of each conveyor through S1, and R_X sits
+between the X nodes through S3 and S4. In current mode Y is held at VCM
+through S2, and the input currents enter X through S5 and S6. A 6-bit
+binary current DAC at each X node sinks the trim current, with conveyor A
+taking the code and conveyor B its complement. During the trim the outputs
+go to matched 1 MOhm loads to VMID through S9 and S10, and a preamplified
+latched comparator reads their difference.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Analog supply VDD
+     - 3.0 to 3.6 V
+   * - Logic supply VDDD
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Input common mode
+     - 1.2 to 1.5 V
+   * - Reference current into IREF
+     - 1 uA
+   * - Clock CLK
+     - 100 kHz
+   * - Voltage-mode load on each output
+     - 100 kOhm with 10 pF to VMID
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - controller and level shifter supply
+   * - IREF
+     - input
+     - 1 uA
+     - bias reference; every current is set from the current into the pin
+   * - INP, INM
+     - input
+     - 1.2 to 1.5 V
+     - voltage inputs in voltage mode, current inputs in current mode
+   * - VCM
+     - input
+     - 1.2 to 1.5 V
+     - Y reference in current mode and during the trim
+   * - VMID
+     - input
+     - VDD/2
+     - return of the trim loads and of the Z_M2 outputs
+   * - OUTP, OUTM
+     - output
+     - VMID +- 0.4 V
+     - current outputs, 2 Vd/R_X in voltage mode, -2 I_IN in current mode
+   * - CLK
+     - input
+     - VDDD
+     - controller clock
+   * - EN
+     - input
+     - VDDD
+     - low holds the controller in reset, and its rise starts the trim
+   * - VM, CM
+     - input
+     - VDDD
+     - mode select
+   * - DONE
+     - output
+     - VDDD
+     - trim complete
+   * - TRIM[5:0]
+     - output
+     - VDDD
+     - trim code read-back
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Entered when
+     - Y from
+     - X, X_FB to
+     - Outputs to
+   * - PARK
+     - VM = CM, or for one cycle between states
+     - VCM
+     - R_X
+     - 1 MOhm trim loads
+   * - TRIM
+     - two cycles after EN rises
+     - VCM
+     - R_X
+     - 1 MOhm trim loads, comparator on
+   * - VOLT
+     - VM = 1 and CM = 0, after the trim
+     - INP, INM
+     - R_X
+     - OUTP, OUTM
+   * - CURR
+     - CM = 1 and VM = 0, after the trim
+     - VCM
+     - INP, INM
+     - OUTP, OUTM
+
+The gates to Y and to the outputs break before they make. They open on a
+rising clock edge and close on the next falling edge, so two paths are never
+joined. The X gates and the clamps S11 and S12 make before they break, so the
+conveyor loop is never open and a current source on the inputs never floats.
+The clamps tie INP and INM to VCM in PARK and TRIM while the last mode
+selected was current mode, until voltage mode is selected.
+
+Enable and trim sequence
+------------------------
+
+EN must stay low until both supplies are valid. While EN is low, the
+controller is held in reset, and S2 and the clamps are driven from the mode
+pins without the clock, so every gate is defined at power-up before CLK runs.
+CLK may stop while EN is low, and it must run from the rise of EN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising clock edge after EN rises
+     - Action
+   * - 1 and 2
+     - EN is synchronised, and reset ends on edge 2
+   * - 3
+     - trial code 100000 is set and the comparator is switched on
+   * - 4 to 8
+     - the 1 MOhm loads and the comparator settle
+   * - 9 to 14
+     - one bit is decided on each edge, MSB first, from the comparator's strobe on the falling edge before it
+   * - 14
+     - the comparator is switched off and the selected mode is entered through its break-before-make sequence
+   * - 15
+     - DONE rises, 14 to 15 cycles after EN depending on where EN rises in the cycle
+
+During the trim one extra trim unit is sunk from X of conveyor B, so the
+search ends within half a step either side of zero. One code step is about
+1 mV at the input. The trim completes within 16 clock cycles of EN at every
+corner.
+
+The mode pins in reset should match the source on the inputs. With a current
+source, any setting but VM alone keeps the clamps on through reset. With a
+voltage sensor, VM alone must be held from before EN falls until the trim
+ends, because any other setting ties the sensor to VCM through the clamps.
+A 1.5 V sensor against a 1.2 V VCM delivers several hundred pC that way. This
+is a known limitation, listed as unmet in the project's open items.
+
+Electrical characteristics
+--------------------------
+
+The table below is made by doc/plots.py from signoff's figures of one run of
+signoff/libpima.toml, named under the table, over the corners tt (3.3 V,
+27 C), ss_cold (slow, 3.0 V, -40 C) and ff_hot (fast, 3.6 V, 85 C). Rows
+with mismatch give the range of the 20 samples at each corner. An empty cell
+marks a row that the specification takes at tt alone. "Extracted core" means
+that the bench simulated the capacitance extraction of the drawn core with
+every other block on its schematic, "schematic" that the bench holds no core,
+and "model" that the figure compares the Verilog-A model with the transistors.
+
+.. include:: datasheet/characteristics.rst
+
+Typical curves
+--------------
+
+.. figure:: datasheet/gm_frequency.png
+
+   Voltage-mode transconductance against frequency, from the Verilog-A model
+   with the parameters of each corner (make model-sweeps).
+
+.. figure:: datasheet/current_gain_frequency.png
+
+   Current-mode gain against frequency, from the Verilog-A model (make
+   model-sweeps).
+
+.. figure:: datasheet/thd_common_mode.png
+
+   THD at 10 kHz and 0.5 V peak differential against the input common mode,
+   extracted core, from the run named under the table above.
+
+.. figure:: datasheet/offset_trim.png
+
+   Input offset before and after the start-up trim for 20 mismatch samples at
+   each corner, extracted core, from the run named under the table above.
+
+.. figure:: datasheet/trim_dac.png
+
+   Input-referred shift of the trim DAC against code, from the Verilog-A model
+   at tt (make model-sweeps).
+
+Layout
+------
+
+.. figure:: core_layout.png
+
+   The core: two conveyors mirrored about R_X.
+
+The core, two conveyors and R_X, is drawn by layout/core.py from the kit's
+PCells and measures 358.4 by 167.5 um (60,007 um2). It is DRC and LVS clean,
+and its capacitance extraction stands in for its schematic in every bench
+that includes it. The bias, transmission gates, trim DACs, comparator, level
+shifters and controller are not drawn yet.
