@@ -1,0 +1,13 @@
+current_design pima_ctrl
+
+set clk_period 10000
+set io_delay [expr {$clk_period * 0.2}]
+
+create_clock -name clk -period $clk_period [get_ports clk]
+
+set_input_delay $io_delay -clock clk [all_inputs -no_clocks]
+set_output_delay $io_delay -clock clk [all_outputs]
+
+# 5% on every cell and wire delay, both ways
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
