@@ -68,7 +68,7 @@ def read_route_log(text):
 def read_drc_report(text):
     """Counts the violations listed in the detailed router's DRC report."""
     lines = [line for line in text.splitlines() if line.strip()]
-    count = sum(1 for line in lines if line.startswith("violation type:"))
+    count = sum(1 for line in lines if line.strip().startswith("violation type:"))
     if lines and count == 0:
         raise ReportError("the DRC report lists no violation type")
     return count
