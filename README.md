@@ -210,6 +210,101 @@ half a step either side of zero. The unit is removed when the search ends, and
 DONE rises at cycle 14. Conveyor A takes the code and conveyor B its
 complement. One code step is 1.05 mV at the input at tt.
 
+## Controller verification
+
+The controller has a testbench of its own,
+[bench/logic/pima_ctrl_tb.sv](bench/logic/pima_ctrl_tb.sv), which runs
+rtl/pima_ctrl.sv in Icarus around a behavioural model of the analog side. The
+comparator is strobed on each falling clock edge while cmp_en is high. Its
+offset is given in code steps, so the search must end on the nearest code, and
+the half-step unit moves its threshold by half a step while half_en is high.
+Each input pin carries a voltage sensor, a current source or nothing. A
+current-source pin floats unless the clamps (sw_clamp) or S5 and S6 (sw_x_in)
+hold it, and a voltage sensor must meet neither. Where a case changes the kind
+of source, the new one is connected five clock cycles after the mode pins
+change, with nothing on the pins in between.
+
+The bench runs 73 cases:
+
+- the trim for each of the 64 codes, with the offset 0.3 step to either side
+  of the code and EN rising at eight places in the clock cycle
+- reset and EN rising with the clock held, for each setting of the mode pins
+- every change of the mode table by the pins, VM = CM, and a one-cycle and a
+  half-cycle PARK in each mode
+- EN falling in VOLT, in CURR, in PARK and at seven points of the trim in each
+  mode, EN low for half a cycle and for one cycle, and the clock stopped in
+  reset
+- the mode pins changing during the trim, and CM rising in each of the first
+  ten half cycles after EN rises
+- the clamp cases of findings R11, R12, S3 and S5 of the design review, and the
+  stated trade-offs T1, T4 and U4
+
+Its checks run on every change of the outputs, judged 1 ps after the change:
+
+| Check | Rule |
+|---|---|
+| trim | DONE within 16 rising clock edges of EN, on the nearest code; MSB decided on a strobe at least 75 us after EN; cmp_en and half_en low at DONE; code held after DONE |
+| strobe | code and half-step unit unchanged for 2.4 us before each strobe |
+| S1 and S2 | never closed together; either closes at least 2.5 us after the other opened, except S2 in reset, where the interlock beside the level shifters orders them |
+| S7, S8 against S9, S10 | never closed together; either closes at least 2.5 us after the other opened |
+| clamps against S1 | never closed together; S1 closes at least 2.5 us after the clamps open, and on a voltage sensor the clamps close at least 2.5 us after S1 opens |
+| X gates | sw_rx or sw_x_in is always closed after the first EN edge; while EN is high either opens only 2.5 us after the other closed, as do sw_x_in and the clamps on a current source |
+| pins | a current-source pin never floats; a voltage sensor is never clamped or joined to X |
+| states | gates, cmp_en and half_en of each state after each change, and the reset state decoded from the mode pins while EN is low |
+| outputs | no output unknown after the first EN edge |
+
+Each failure is printed with its time and case. A miss of a stated trade-off
+(T1, T4 and U4 of the design review, where the clamps close on a voltage
+sensor) is counted apart, as known_misses, and is listed in
+[signoff/pending](signoff/pending).
+
+The reset test, [bench/logic/pima_ctrl_reset_tb.sv](bench/logic/pima_ctrl_reset_tb.sv),
+powers up 24 copies of the controller: EN unknown or high before it falls,
+each setting of the mode pins, and the clock running, held low or held high
+from power-up. It counts every output bit that is unknown at any time from
+1 ns after EN falls, through EN rising with the clock still held, to 250 us
+after a held clock starts.
+
+`signoff sim signoff/libpima.toml logic` runs both through
+[bench/logic/run.py](bench/logic/run.py), which compiles them with the
+controller by `iverilog -g2012`. A run at commit b5e0ebb (2026-12-25) took
+3 s:
+
+| Figure | Value | Limit |
+|---|---|---|
+| logic.failures | 0 | at most 0 |
+| logic.unknown_outputs | 0 | at most 0 |
+| logic.known_misses | 8 (T1 2, T4 3, U4 3) | reported |
+
+With the planted fault tests/faults/sar_keeps_trial_bit.patch applied to a
+copy of that commit, bench/logic/run.py printed failures = 202.
+
+[flow/run.py](flow/run.py) takes the controller through the kit's stock
+OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2, sg13g2_stdcell) with
+[flow/config.mk](flow/config.mk) and [flow/constraint.sdc](flow/constraint.sdc),
+from synthesis to the final report. It works in build/flow, or in the
+bench's own folder under signoff, and stops before the flow's LVS, which fails
+as installed. The slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners are
+timed and repaired in one run, with a 100 kHz clock, 2 us of input and output
+delay and a 5% derate (early 0.95, late 1.05). flow/report.tcl then reads the
+routed block with its extracted parasitics for the worst slack at each corner
+and the antenna and unrouted nets, and the router's DRC count is taken from its
+last iteration. `signoff sim signoff/libpima.toml flow` at commit b5e0ebb
+(2026-12-25) took 2 minutes on two cores:
+
+| Result | Value |
+|---|---|
+| worst setup slack | 2998.94 ns (slow) |
+| worst hold slack | 0.114 ns (fast), 0.270 ns at slow |
+| router DRC, antenna and unrouted nets | 0, 0, 0 |
+| cells, without fill | 168 (37 flip-flops) |
+| cell area | 2966.5 um2 |
+| core area | 8491 um2, 35% used |
+
+The hold slack is the flow's hold margin of 0.1 ns and what repair left above
+it. The gate-level netlist is not simulated, so finding S7 of the design review
+stays open.
+
 ## Blocks
 
 | Block | File |
