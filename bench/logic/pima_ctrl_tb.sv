@@ -70,6 +70,15 @@ module pima_ctrl_tb;
 
     // analog side
 
+    // Outputs are judged 1 ps after they change, so that zero-time steps
+    // between two flops of one edge are not taken for overlaps.
+    wire [6:0] gates;
+    wire [15:0] outputs;
+    assign #0.001 gates = {sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp};
+    assign #0.001 outputs = {done, trim, cmp_en, half_en, gates};
+
+    localparam int Y_IN = 6, Y_CM = 5, RX = 4, X_IN = 3, OUT = 2, LOAD = 1, CLAMP = 0;
+
     // Comparator: strobed on the falling edge, off while cmp_en is low. The
     // offset is in code steps, so the search must end on the nearest code,
     // and the half-step unit moves the threshold by half a step.
@@ -79,10 +88,12 @@ module pima_ctrl_tb;
     always @(negedge clk) begin
         if (cmp_en === 1'b1) begin
             last_strobe = $realtime;
-            checks++;
-            if ($realtime - trim_changed < SETTLE || $realtime - half_changed < SETTLE)
-                fail($sformatf("strobe %0.3f us after the code and %0.3f us after the half-step unit changed",
-                               ($realtime - trim_changed) / 1000.0, ($realtime - half_changed) / 1000.0));
+            check($realtime - trim_changed >= SETTLE && $realtime - half_changed >= SETTLE,
+                  $sformatf("strobe %0.3f us after the code and %0.3f us after the half-step unit changed",
+                            ($realtime - trim_changed) / 1000.0, ($realtime - half_changed) / 1000.0));
+            check(half_en === 1'b1 && done === 1'b0 && gates[Y_IN] === 1'b0 && gates[X_IN] === 1'b0
+                  && gates[OUT] === 1'b0,
+                  $sformatf("strobe with half_en %b, done %b and gates %b, not in TRIM", half_en, done, gates));
             cmp <= offset + (half_en === 1'b1 ? 0.5 : 0.0) - trim > 0.0;
         end else begin
             cmp <= 1'b0;
@@ -90,15 +101,6 @@ module pima_ctrl_tb;
     end
 
     always @(half_en) half_changed = $realtime;
-
-    // Outputs are judged 1 ps after they change, so that zero-time steps
-    // between two flops of one edge are not taken for overlaps.
-    wire [6:0] gates;
-    wire [15:0] outputs;
-    assign #0.001 gates = {sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp};
-    assign #0.001 outputs = {done, trim, cmp_en, half_en, gates};
-
-    localparam int Y_IN = 6, Y_CM = 5, RX = 4, X_IN = 3, OUT = 2, LOAD = 1, CLAMP = 0;
 
     real opened [7];
     real closed [7];
