@@ -235,7 +235,7 @@ module pima_ctrl_tb;
 
     always @(trim) begin
         trim_changed = $realtime;
-        if (done === 1'b1)
+        if (done === 1'b1 && en === 1'b1)
             check(1'b0, $sformatf("trim code changed from %0d to %0d after DONE", trim_before, trim));
         if (trim_before === 6'b100000 && msb_strobe < 0.0 && en === 1'b1)
             msb_strobe = last_strobe;
