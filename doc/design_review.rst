@@ -79,7 +79,7 @@ the run named under Coverage. A finding is closed only where that run shows it.
        (CI signoff run at commit e6b241e).
        Row logic_reset: no output unknown after EN falls in 24 power-ups of
        the controller in Icarus, with the clock running or held
-       (bench logic, signoff sim at commit bf21a1a, 2026-12-25).
+       (bench logic, signoff sim at commit 71de257, 2026-12-25).
    * - R6
      - In CURR, PARK and TRIM open S5 and S6, and the input current source
        drives its 2 pF pin to a junction within about 7 us.
@@ -143,7 +143,7 @@ the run named under Coverage. A finding is closed only where that run shows it.
        CURR, 11.6 mV against 50 (bench modes_curr, tt, schematic, 2026-12-24, commit b224ca1). Row
        logic_reset: no output unknown after EN falls, with the clock held
        and each setting of the mode pins (bench logic, signoff sim at commit
-       bf21a1a, 2026-12-25).
+       71de257, 2026-12-25).
    * - R12
      - Leaving CURR by the mode pins dropped the clamps, and the current source
        drove its pin towards a junction.
@@ -383,7 +383,7 @@ nothing was run in ngspice or at gate level.
      - Open. With EN never toggled every output stays unknown in Icarus.
      - The reset test drives EN from unknown or high to low. Row
        logic_reset: 0 unknown outputs (bench logic, signoff sim at commit
-       bf21a1a, 2026-12-25).
+       71de257, 2026-12-25).
    * - T1
      - Serious. With neither pin or both pins set in reset, the clamps tie a
        voltage sensor to VCM, and because reset counts as current mode they

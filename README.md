@@ -267,7 +267,7 @@ after a held clock starts.
 
 `signoff sim signoff/libpima.toml logic` runs both through
 [bench/logic/run.py](bench/logic/run.py), which compiles them with the
-controller by `iverilog -g2012`. A run at commit bf21a1a (2026-12-25) took
+controller by `iverilog -g2012`. A run at commit 71de257 (2026-12-25) took
 3 s:
 
 | Figure | Value | Limit |
