@@ -1,0 +1,41 @@
+* amp_dc: whole amplifier on the conditions of bench vm_dc, transistors
+.include ip/pima_analog.spice
+.include bench/pins.inc
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vmid vmid 0 {vdd/2}
+vcm vcm 0 1.35
+iref 0 iref 1u
+rref iref 0 10meg
+vclk clk 0 0
+
+* inputs through 1 kOhm
+vinp sinp 0 1.35
+vinm sinm 0 1.35
+rinp sinp inp 1k
+rinm sinm inm 1k
+
+* volt state, mid code
+xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp vddd pins
++ code=32 yin=1 ycm=0 xrx=1 outpin=1 outload=0
+xdut vdd 0 vddd iref inp inm vcm vmid outp outm clk cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
++ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
+
+* loads: 100 kOhm and 10 pF to vmid, current read in series
+voutp outp lp 0
+voutm outm lm 0
+rlp lp vmid 100k
+rlm lm vmid 100k
+clp outp vmid 10p
+clm outm vmid 10p
+
+.control
+dc vinp 1.3 1.4 0.05
+let idiff = i(voutp) - i(voutm)
+let gm_uav = 1e6*(idiff[2] - idiff[0])/(2*0.1)
+let idiff_rest = idiff[1]
+print gm_uav idiff_rest
+.endc
+.end
