@@ -4,7 +4,7 @@ JOBS ?= $(shell nproc)
 
 include rtl/Makefile.inc
 
-.PHONY: all sim test unit signoff pending rules layout layout-png crossings clean
+.PHONY: all sim test unit signoff pending rules layout layout-png crossings model-sweeps clean
 
 all: rtl layout
 
@@ -50,6 +50,14 @@ crossings: rtl layout
 	done
 	@for corner in $(CROSSING_CORNERS); do \
 	    $(SIGNOFF) sim crossings/libpima.toml trim --corner $$corner --samples 0 || echo "crossings: trim at $$corner missed a row or failed"; \
+	done
+
+# model sweeps outside ci: linearity, frequency response and trim codes into build/model
+MODEL_CORNERS := tt ss_cold ff_hot
+model-sweeps: layout
+	@for corner in $(MODEL_CORNERS); do \
+	    $(SIGNOFF) sim signoff/libpima.toml model --corner $$corner; \
+	    $(PYTHON) model/sweeps.py $$corner || exit 1; \
 	done
 
 pending:

@@ -61,6 +61,8 @@ def parameters_from_blocks(folder, header, netlist):
     """Runs blocks_dc and blocks_ac at this corner and returns the model's parameters with the fits."""
     text = ngspice(compose("blocks_dc.sp", [header, netlist], folder), folder)
     parameters = extract.dc_parameters(extract.read_values(text, extract.BLOCK_NAMES))
+    parameters.update(extract.shape_parameters(folder / "blocks_span.txt",
+                                               (parameters["alpha_a"] + parameters["alpha_b"]) / 2))
 
     text = ngspice(compose("blocks_ac.sp", [header, netlist], folder), folder)
     parameters.update(extract.current_mode_parameters(extract.read_values(text, extract.CURRENT_MODE_NAMES)))
@@ -101,6 +103,7 @@ def main():
         "offset_mv": -1e3 * model["idiff_rest"] / (2e-6 * model["gm_uav"]),
         "offset_transistors_mv": -1e3 * amp["idiff_rest"] / (2e-6 * amp["gm_uav"]),
         "rx_kohm": parameters["rx"] / 1e3,
+        "span_error_pct": parameters["span_error_pct"],
         "alpha_a": parameters["alpha_a"],
         "alpha_b": parameters["alpha_b"],
         "k_pa": parameters["k_pa"],

@@ -31,6 +31,21 @@ vcode code 0 0
 bc c 0 v = v(vdd)*v(code)
 bn n 0 v = v(vdd)*(1 - v(code))
 
+* a second core for the full input span, y moved symmetrically about 1.35 V
+irefl 0 irefl 1u
+rrefl irefl 0 10meg
+xbiasl irefl vbpl vbpcl vbncl vb34l vnulll idacal idacbl vdd vdd 0 bias
+xcorel yal ral ral lzpa lzm1a vmid ral ybl rbl rbl lzpb lzm1b vmid rbl vbpl vbpcl irefl vbncl vb34l vnulll vdd 0 core
+rdacal idacal 0 1meg
+rdacbl idacbl 0 1meg
+vspan span 0 0
+byal yal 0 v = 1.35 + v(span)/2
+bybl ybl 0 v = 1.35 - v(span)/2
+vlzpa lzpa vmid 0
+vlzm1a lzm1a vmid 0
+vlzpb lzpb vmid 0
+vlzm1b lzm1b vmid 0
+
 .control
 * rest point, code 0
 op
@@ -105,6 +120,11 @@ dc vzm1b -0.05 0.05 0.05
 let zm1b_low = i(vzm1b)[0]
 let zm1b_high = i(vzm1b)[2]
 print zm1b_low zm1b_high
+
+* output current difference over +-0.5 V differential
+dc vspan -0.5 0.5 0.05
+let span_out = i(vlzpa) + i(vlzm1b) - i(vlzpb) - i(vlzm1a)
+wrdata blocks_span.txt span_out
 
 * dacs at code 63
 alter vcode dc=1

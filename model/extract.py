@@ -119,17 +119,41 @@ def current_mode_parameters(values):
     return {"rin": rin, "co": sum(capacitance)}
 
 
+def shape_parameters(path, alpha):
+    """Second and third order terms of the core's output against its x voltage difference, from blocks_span.txt.
+
+    The core is driven symmetrically over +-0.5 V, and the cubic fit of the output current difference is
+    taken per volt of x difference, so that ir = (v + c2 v^2 + c3 v^3)/rx."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ExtractError(f"{path}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 11 or not np.all(np.isfinite(table)):
+        raise ExtractError(f"{path}: not a sweep of at least 11 points in two columns")
+    span, output = table[:, 0], table[:, 1]
+    coefficients = np.polynomial.polynomial.polyfit(span, output, 3)
+    if coefficients[1] <= 0:
+        raise ExtractError(f"{path}: the output falls as the input rises")
+    straight = output - coefficients[0] - coefficients[1] * span
+    return {"c2": coefficients[2] / coefficients[1] / alpha,
+            "c3": coefficients[3] / coefficients[1] / alpha**2,
+            "span_error_pct": float(100 * np.max(abs(straight)) / (coefficients[1] * np.max(abs(span))))}
+
+
 def differential_gain(parameters):
     """Output current difference per unit of r_x current, from the x-to-z gains."""
     return (parameters["k_pa"] - parameters["k_m1a"]) + (parameters["k_pb"] - parameters["k_m1b"])
 
 
 def trim_step(parameters):
-    """Input-referred offset step of one code, dac a up one unit and dac b down one."""
+    """Input-referred offset step of one code, dac a up one unit and dac b down one, against a symmetric input."""
     through_a = parameters["k_pa"] - parameters["k_m1a"]
     through_b = parameters["k_pb"] - parameters["k_m1b"]
     output_step = through_a * parameters["unit_a"] + through_b * parameters["unit_b"]
-    transconductance = (through_a * parameters["alpha_a"] + through_b * parameters["alpha_b"]) / parameters["rx"]
+    alpha = (parameters["alpha_a"] + parameters["alpha_b"]) / 2
+    feedthrough = ((parameters.get("g_pa", 0) - parameters.get("g_m1a", 0)) * parameters["alpha_a"]
+                   + (parameters.get("g_pb", 0) - parameters.get("g_m1b", 0)) * parameters["alpha_b"]) / 2
+    transconductance = (through_a + through_b) * alpha / parameters["rx"] + feedthrough
     return output_step / transconductance
 
 
@@ -190,7 +214,7 @@ def model_card(name, parameters, current_mode, vth):
     """A .model line of the compiled pima module."""
     mode = "i" if current_mode else "v"
     fields = {name: parameters[name] for name in
-              ["rx", "alpha_a", "alpha_b", "vx0", "k_pa", "k_m1a", "k_pb", "k_m1b", "g_pa", "g_m1a", "g_pb",
+              ["rx", "c2", "c3", "alpha_a", "alpha_b", "vx0", "k_pa", "k_m1a", "k_pb", "k_m1b", "g_pa", "g_m1a", "g_pb",
                "g_m1b", "iop0", "iom0", "rin", "ro_p", "ro_m", "co", "unit_a", "unit_b"]}
     for coefficient in ["b1", "a1", "a2", "a3"]:
         fields[f"{coefficient}_{mode}"] = parameters[f"{coefficient}_{mode}"]

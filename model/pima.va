@@ -14,8 +14,10 @@ module pima(inp, inm, vcm, vmid, outp, outm, d5, d4, d3, d2, d1, d0);
     // mode: 0 voltage, 1 current
     parameter integer current_mode = 0 from [0:1];
 
-    // r_x and the conveyors' y-to-x gains and x offset
+    // r_x with the core's second and third order terms, the conveyors' y-to-x gains and x offset
     parameter real rx = 400e3 from (0:inf);
+    parameter real c2 = 0.0;
+    parameter real c3 = 0.0;
     parameter real alpha_a = 1.0;
     parameter real alpha_b = 1.0;
     parameter real vx0 = 0.0;
@@ -63,7 +65,7 @@ module pima(inp, inm, vcm, vmid, outp, outm, d5, d4, d3, d2, d1, d0);
     localparam real tau = 1e-6;
     localparam real scale = 1e6;
 
-    real bit5, bit4, bit3, bit2, bit1, bit0, code, ida, idb, ir, ina, inb, ixa, ixb, dvxa, dvxb, ya, yb, bz, a1, a2, a3;
+    real bit5, bit4, bit3, bit2, bit1, bit0, code, ida, idb, vx, ir, ina, inb, ixa, ixb, dvxa, dvxb, ya, yb, bz, a1, a2, a3;
 
     analog begin
         // code from the six bit inputs
@@ -94,7 +96,8 @@ module pima(inp, inm, vcm, vmid, outp, outm, d5, d4, d3, d2, d1, d0);
             a2 = a2_i;
             a3 = a3_i;
         end else begin
-            ir = (alpha_a * V(inp, vcm) - alpha_b * V(inm, vcm) + vx0) / rx;
+            vx = alpha_a * V(inp, vcm) - alpha_b * V(inm, vcm) + vx0;
+            ir = (vx + c2 * vx * vx + c3 * vx * vx * vx) / rx;
             ixa = ida + ir;
             ixb = idb - ir;
             dvxa = alpha_a * V(inp, vcm);
