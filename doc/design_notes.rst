@@ -424,3 +424,19 @@ and may reach 200 ns after it, went through, with the trimmed offset within
 1e-6 mV of the same sample at 50 ns in the run at commit f14ec31 and 17,000
 time points (2026-12-25, one run). It has not been run on the other 60
 samples.
+
+Trim code read as one less in the model
+---------------------------------------
+
+The first cut of model/pima.va summed the six code bits in one expression,
+each bit written as 2^k * (0.5 + 0.5 * tanh((V(dk) - vth)/vwidth)). Compiled
+by OpenVAF, the term with weight 2 came out as tanh alone, so every code read
+one less than it was (code 0 as -1, code 32 as 31), and the model's offset at
+code 32 came out +0.53 mV against -0.53 mV for the transistors (bench model,
+tt, 2026-12-25). A small test module reproduced it: 2 * (0.5 + 0.5 * tanh(x))
+gave -1 for x = -30, while 32 * (0.5 + 0.5 * tanh(x)), and 2 * b with b
+computed in a statement of its own, gave the right values. Each bit is now computed into its own
+variable and the code is summed with real weights. The model's offset at code
+32 then agreed with the transistors within 0.002 mV, and the test case
+tests/cases/model_check.sp checks every one of the 64 codes against the model's
+equations.
