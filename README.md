@@ -134,11 +134,12 @@ The crossings of the specification's ranges are in
 | `make layout-png` | redraws doc/core_layout.png from that layout with layout/plot.py |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core's layout with layout/rules.py |
 | `make crossings` | runs the shortest benches once at the crossings of the specification's ranges (crossings/libpima.toml), outside CI; the results are in doc/crossings.rst |
+| `make model-sweeps` | runs bench model at tt, ss_cold and ff_hot and sweeps the Verilog-A model with each run's parameters (linearity, frequency response in both modes, all 64 trim codes) into CSV files under build/model/, outside CI; the results are in doc/model.rst |
 | `make test` | builds the controller for cosimulation and the core's layout, runs the project's own tests on every core (pytest with pytest-xdist) and `make rules`, prints signoff/pending, and runs `signoff run` whole on signoff/core.toml and signoff/libpima.toml |
 
 The project needs `signoff`, the sign-off tool on the design machines, with
-ngspice 45, Icarus Verilog 13, KLayout with its Python module, Python 3 with
-pytest and pytest-xdist, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+ngspice 45, OpenVAF, Icarus Verilog 13, KLayout with its Python module, Python 3
+with pytest, pytest-xdist and numpy, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
 run whose last line is SIGNOFF PASS is signed off. `.ci/run` installs what else
 it uses and calls `make test`.
 
@@ -225,6 +226,7 @@ complement. One code step is 1.05 mV at the input at tt.
 | level shifters | [ip/level_up.spice](ip/level_up.spice), [ip/level_down.spice](ip/level_down.spice) |
 | analog top | [ip/pima_analog.spice](ip/pima_analog.spice) |
 | controller | [rtl/pima_ctrl.sv](rtl/pima_ctrl.sv), cosimulated through [rtl/pima_ctrl_cosim.sv](rtl/pima_ctrl_cosim.sv) and [bench/controller.inc](bench/controller.inc) |
+| behavioural model | [model/pima.va](model/pima.va) (Verilog-A, OpenVAF), its parameters from the block decks in [model/](model/) through bench model, described in [doc/model.rst](doc/model.rst) |
 
 ## Core layout
 
