@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench model: block runs, model compile, model and transistors on the conditions of bench vm_dc."""
+"""Bench model: the Verilog-A model against the transistors, with its parameters from the blocks at this corner."""
 
 import os
 import re

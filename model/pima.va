@@ -1,5 +1,3 @@
-// libpima behavioural model: two MOCCII conveyors around R_X, trim dacs at X
-
 `include "disciplines.vams"
 `include "constants.vams"
 

@@ -98,9 +98,9 @@ def sweep(corner):
         "current_gain_peak_db": 20 * math.log10(abs(gain[gain_peak]) / abs(gain[0])),
         "current_gain_peak_khz": frequency[gain_peak] / 1e3,
     }
-    write(OUT / f"summary_{corner}.csv", ["figure", "value"], [])
-    with open(OUT / f"summary_{corner}.csv", "a", newline="") as handle:
+    with open(OUT / f"summary_{corner}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
+        writer.writerow(["figure", "value"])
         for name, value in summary.items():
             writer.writerow([name, f"{value:.6g}"])
             print(f"{corner} {name} = {value:.6g}")
