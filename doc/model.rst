@@ -250,8 +250,9 @@ on 2026-12-25, without mismatch.
      - 66
 
 The transistors' largest step of bench trim_dac at tt is 1.0511 mV and its
-span 66.22 mV (clean-clone CI run at commit f14ec31), against 1.0513 and
-66.23 mV in the model, whose codes are exactly binary. The run times are wall
+span 66.22 mV (``signoff sim signoff/libpima.toml trim_dac --corner tt``,
+commit 324aaa6, 2026-12-25), against 1.0513 and 66.23 mV in the model, whose
+codes are exactly binary. The run times are wall
 times of one ``signoff sim`` each, with one other single-threaded ngspice run
 on the machine.
 
@@ -355,7 +356,7 @@ current of both trim DACs and the comparator in the bias, at w=1u and l=8u, a
 quarter of the iref diode's w/l instead of half. Applied to a copy of the tree
 of commit 324aaa6 (2026-12-25), bench trim_dac at tt gave a span of 31.35 mV
 and a largest step of 0.498 mV, so row trim_span (at least 63 mV) is missed
-where the tree without the patch gives 66.22 mV, and bench model at tt
+where the same bench on the tree without the patch gives 66.22 mV, and bench model at tt
 printed trim_step_mv = 0.4977 and trim_span_mv = 31.36 against 1.0513 and
 66.23, with gm_error_pct = 0.216. The signoff configuration lists it as a
 [[fault]] of row trim_span.
