@@ -287,7 +287,9 @@ and write small CSV files into build/model/ for the datasheet's plots.
 
 The sweeps of the three corners below were run on the cards of the bench
 model runs above (commit 324aaa6, 2026-12-25), with ``python3 model/sweeps.py
-CORNER`` after each run, as the make target does.
+CORNER`` after each run, as the make target does. ``make model-sweeps``
+itself then ran through at commit 950f119 (2026-12-25, 3 min 36 s for the
+three corners) and gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -359,4 +361,8 @@ and a largest step of 0.498 mV, so row trim_span (at least 63 mV) is missed
 where the same bench on the tree without the patch gives 66.22 mV, and bench model at tt
 printed trim_step_mv = 0.4977 and trim_span_mv = 31.36 against 1.0513 and
 66.23, with gm_error_pct = 0.216. The signoff configuration lists it as a
-[[fault]] of row trim_span.
+[[fault]] of row trim_span. In ``signoff run signoff/libpima.toml --only
+faults -j 2`` at commit 950f119 the patched copy missed row trim_span with the
+same 31.35 mV. That check then starts a clean run of every row as its
+reference, which was stopped after the faulted runs, so the faults check
+itself has not been run to its end.
