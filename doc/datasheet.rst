@@ -222,13 +222,18 @@ Typical curves
 
 .. figure:: datasheet/gm_frequency.png
 
-   Voltage-mode transconductance against frequency, from the Verilog-A model
-   with the parameters of each corner (make model-sweeps).
+   Voltage-mode transconductance against frequency with the outputs held at
+   VMID, from the Verilog-A model with the parameters of each corner (make
+   model-sweeps). The rise above 100 kHz is the zero of the Miller capacitor,
+   whose current reaches the Z outputs. Into 100 kOhm and 10 pF the load's
+   pole takes most of it away, and the -3 dB bandwidth in the table above is
+   taken on the transistors. The model's peaking was not compared with the
+   transistors.
 
 .. figure:: datasheet/current_gain_frequency.png
 
-   Current-mode gain against frequency, from the Verilog-A model (make
-   model-sweeps).
+   Current-mode gain against frequency with the outputs held at VMID, from
+   the Verilog-A model with sources of 10 MOhm and 2 pF (make model-sweeps).
 
 .. figure:: datasheet/thd_common_mode.png
 

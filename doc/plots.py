@@ -239,7 +239,7 @@ def main():
     plot_offset(values, out, run)
     plot_thd(values, out, run)
     plot_frequency(model, out, "gm_frequency", "gm_uav", "transconductance (uA/V)", "gm_frequency.png")
-    plot_frequency(model, out, "current_gain_frequency", "gain", "current gain magnitude (A/A)",
+    plot_frequency(model, out, "current_gain_frequency", "gain_aa", "current gain (A/A)",
                    "current_gain_frequency.png")
     plot_trim(model, out)
     write_table(values, rows, out, run)
