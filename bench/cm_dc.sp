@@ -32,9 +32,6 @@ voutp outp vmid 0
 voutm outm vmid 0
 
 .control
-dc iinp -0.5u 0.5u 0.5u
-let idiff = i(voutp) - i(voutm)
-let gain = (idiff[2] - idiff[0])/(2*1u)
-print gain
+.include bench/measure/cm_dc.inc
 .endc
 .end

@@ -44,13 +44,7 @@ clm outm vmid 10p
 * volt, conveyor a from inp
 ac dec 40 1k 100meg
 let t = v(xdut.xfba)/v(xdut.ya)
-let l = t/(1-t)
-let lmag = db(l)
-let lph = 180/pi*cph(l)
-meas ac fc when lmag=0 fall=1
-meas ac phc find lph when lmag=0 fall=1
-  let pm_deg = 180 + phc
-print pm_deg
+.include bench/measure/phase_margin.inc
 
 * volt, conveyor b from inm
 alterparam acp=0
@@ -58,13 +52,7 @@ alterparam acm=1
 reset
 ac dec 40 1k 100meg
 let t = v(xdut.xfbb)/v(xdut.yb)
-let l = t/(1-t)
-let lmag = db(l)
-let lph = 180/pi*cph(l)
-meas ac fc when lmag=0 fall=1
-meas ac phc find lph when lmag=0 fall=1
-  let pm_deg = 180 + phc
-print pm_deg
+.include bench/measure/phase_margin.inc
 
 * curr, both conveyors from vcm
 alterparam volt=0
@@ -73,20 +61,8 @@ alterparam acc=1
 reset
 ac dec 40 1k 100meg
 let t = v(xdut.xfba)/v(xdut.ya)
-let l = t/(1-t)
-let lmag = db(l)
-let lph = 180/pi*cph(l)
-meas ac fc when lmag=0 fall=1
-meas ac phc find lph when lmag=0 fall=1
-  let pm_deg = 180 + phc
-print pm_deg
+.include bench/measure/phase_margin.inc
 let t = v(xdut.xfbb)/v(xdut.yb)
-let l = t/(1-t)
-let lmag = db(l)
-let lph = 180/pi*cph(l)
-meas ac fc when lmag=0 fall=1
-meas ac phc find lph when lmag=0 fall=1
-  let pm_deg = 180 + phc
-print pm_deg
+.include bench/measure/phase_margin.inc
 .endc
 .end

@@ -46,40 +46,6 @@ save en done d5 d4 d3 d2 d1 d0 outp outm vmid vddd xdut.lp xdut.lm vdd#branch vd
 * too small during the supply ramp with 250 ns
 tran 20n 230u 0 50n
 
-* trim timing, at the controller's threshold of half vddd
-let level = vecmax(v(vddd))
-let half = level/2
-set half = "$&half"
-meas tran ten when v(en)=$half rise=1
-meas tran tdone when v(done)=$half rise=1
-let cycles = (tdone - ten)/10u
-let code = (32*v(d5) + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0))/level
-meas tran final_code find code at=230u
-
-* output currents averaged over one clock period
-let idiff = (v(outp) - v(outm))/100k
-meas tran i135 avg idiff from=160u to=170u
-meas tran istep avg idiff from=180u to=190u
-meas tran i120 avg idiff from=200u to=210u
-meas tran i150 avg idiff from=220u to=230u
-let gmdiff = (istep - i135)/10m
-let offset_mv = -1000*i135/gmdiff
-let offset120 = -i120/gmdiff
-let offset150 = -i150/gmdiff
-let offset135 = -i135/gmdiff
-let spread = max(max(offset120, offset135), offset150) - min(min(offset120, offset135), offset150)
-let cmrr_db = 20*log10(0.3/spread)
-
-* untrimmed: mid code with the half-step unit, read across the trim loads before the msb strobe
-let iload = (v(xdut.lp) - v(xdut.lm))/1meg
-meas tran iraw avg iload from=60u to=70u
-let offset_raw_mv = -1000*iraw/gmdiff
-
-* supply current in volt, with the reference
-let isupply = -vdd#branch - vddd#branch
-meas tran isum avg isupply from=160u to=170u
-let idd_ua = 1e6*(isum + 1u)
-
-print cycles final_code offset_mv offset_raw_mv cmrr_db idd_ua
+.include bench/measure/trim.inc
 .endc
 .end
