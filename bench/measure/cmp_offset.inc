@@ -15,4 +15,10 @@ repeat 16
   destroy all
 end
 let offset_mv = ($lower + $upper)/2*1e3
-print offset_mv
+
+* a search that never turned ends at an end of the range, which is no trip point
+if abs(offset_mv) > 9.999
+  echo no trip point within 10 mV
+else
+  print offset_mv
+end

@@ -6,7 +6,9 @@ meas tran ten when v(en)=$half rise=1
 meas tran tdone when v(done)=$half rise=1
 let cycles = (tdone - ten)/10u
 let code = (32*v(d5) + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0))/level
-meas tran final_code find code at=230u
+* the last point of the run, because a find at the stop time fails where the
+* last time point rounds below it
+let final_code = code[length(code)-1]
 
 * output currents averaged over one clock period
 let idiff = (v(outp) - v(outm))/100k
