@@ -45,3 +45,34 @@ def run(deck, cells, folder, corner="tt", minutes=5):
 def tool(name):
     if shutil.which(name) is None:
         raise RuntimeError(f"{name} is not on PATH")
+
+
+def measure(case, folder, edits=(), minutes=2, **params):
+    """Runs a deck of ideal sources from tests/cases, which reads the benches' own measure files from the project's
+    root, with its .param values replaced and each (old, new) of edits made. Returns ({name: [values]}, ngspice's
+    error lines)."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    text = (ROOT / case).read_text()
+    for old, new in edits:
+        if old not in text:
+            raise RuntimeError(f"{case} holds no {old!r}")
+        text = text.replace(old, new)
+    given = "".join(f".param {name}={value}\n" for name, value in params.items())
+    head, control, tail = text.partition("\n.control\n")
+    if not control:
+        raise RuntimeError(f"{case} has no .control section")
+    (folder / "deck.sp").write_text(head + "\n" + given + control + tail)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", str(folder / "deck.sp")], cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=60 * minutes)
+    (folder / "deck.log").write_text(done.stdout + done.stderr)
+    output = done.stdout + done.stderr
+    errors = [line for line in output.split("\n") if re.match(r"\s*(Error|ERROR|.*Timestep too small|.*aborted)", line)]
+    if done.returncode != 0:
+        errors.append(f"exit code {done.returncode}")
+    found = {}
+    for line in done.stdout.split("\n"):
+        if match := VALUE.match(line.strip()):
+            found.setdefault(match[1].lower(), []).append(float(match[2]))
+    return found, errors
