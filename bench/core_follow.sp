@@ -23,22 +23,6 @@ vop op vmid 0
 vom om vmid 0
 
 .control
-let worst = 0
-foreach step -0.3 0 0.3
-  alterparam vd = $step
-  reset
-  op
-  let ea = abs(v(ra) - v(ya))
-  let eb = abs(v(rb) - v(yb))
-  if ea > worst
-    let worst = ea
-  end
-  if eb > worst
-    let worst = eb
-  end
-  print v(ra)-v(ya) v(rb)-v(yb) i(vop) i(vom)
-end
-let follow_uv = worst*1e6
-print follow_uv
+.include bench/measure/core_follow.inc
 .endc
 .end
