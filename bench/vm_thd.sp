@@ -32,9 +32,6 @@ clp outp vmid 10p
 clm outm vmid 10p
 
 .control
-tran 0.2u 300u 0 0.2u
-linearize v(outp) v(outm)
-let vout = v(outp) - v(outm)
-wrdata vm_thd.txt vout
+.include bench/measure/vm_thd.inc
 .endc
 .end

@@ -48,12 +48,12 @@ def tool(name):
 
 
 def measure(case, folder, edits=(), minutes=2, **params):
-    """Runs a deck of ideal sources from tests/cases, which reads the benches' own measure files from the project's
-    root, with its .param values replaced and each (old, new) of edits made. Returns ({name: [values]}, ngspice's
-    error lines)."""
+    """Runs a deck of ideal sources from tests/cases in folder, with its .param values replaced and each (old, new) of
+    edits made. Its includes name files from the project's root, as the benches do, so that it reads the benches' own
+    measure files. Returns ({name: [values]}, ngspice's error lines)."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    text = (ROOT / case).read_text()
+    text = re.sub(r"(?m)^\.include\s+(?=(bench|tests)/)", f".include {ROOT}/", (ROOT / case).read_text())
     for old, new in edits:
         if old not in text:
             raise RuntimeError(f"{case} holds no {old!r}")
@@ -64,10 +64,10 @@ def measure(case, folder, edits=(), minutes=2, **params):
         raise RuntimeError(f"{case} has no .control section")
     (folder / "deck.sp").write_text(head + "\n" + given + control + tail)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", str(folder / "deck.sp")], cwd=ROOT, env=environment, capture_output=True,
-                          text=True, timeout=60 * minutes)
-    (folder / "deck.log").write_text(done.stdout + done.stderr)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=60 * minutes)
     output = done.stdout + done.stderr
+    (folder / "deck.log").write_text(output)
     errors = [line for line in output.split("\n") if re.match(r"\s*(Error|ERROR|.*Timestep too small|.*aborted)", line)]
     if done.returncode != 0:
         errors.append(f"exit code {done.returncode}")
