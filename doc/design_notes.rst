@@ -424,3 +424,23 @@ and may reach 200 ns after it, went through, with the trimmed offset within
 1e-6 mV of the same sample at 50 ns in the run at commit f14ec31 and 17,000
 time points (2026-12-25, one run). It has not been run on the other 60
 samples.
+
+Measurements that read a stale value
+------------------------------------
+
+The known-answer tests of the benches' measurements (tests/test_measure*.py,
+2026-12-25) found three ways in which a measurement could print a figure from
+an input that was missing. In ngspice a failed let or measure keeps the value
+that the name held before. In bench loop, both conveyors in current mode are
+read in one plot, so a conveyor whose loop gain never crossed 0 dB, or whose
+nodes could not be read, printed the other conveyor's margin again. The margin
+lines now clear their vectors before each conveyor and use t up after it. A
+find at the stop time of a transient failed where the last time point rounded
+below it (1.4e-20 s short in a test deck), and in bench startup that skipped
+the check for an error still above 1 mV at the end. Benches startup and trim
+now take the last point of the run by index. A comparator that never turned
+drove the offset search to an end of its range, which read as an offset of
+10 mV, so no offset is now printed there. In the first two cases ngspice
+also printed an error, which voids the run in signoff, but the comparator's
+search gave no sign at all. Bench core_follow still prints the larger error of
+the conveyor that can be read when the other cannot, beside ngspice's error.

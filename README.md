@@ -258,6 +258,10 @@ extraction replaces the core's schematic in every bench of
 signoff/libpima.toml.
 
 The benches are plain ngspice decks in [bench/](bench/), one for each figure
-group of the specification. [doc/design_review.rst](doc/design_review.rst)
+group of the specification. The lines that measure a bench's figures are kept
+in [bench/measure/](bench/measure/) and included in place in its control
+section, so that the tests in tests/test_measure*.py run the same lines on
+decks of ideal sources with known answers (tests/cases/measure_*.sp).
+[doc/design_review.rst](doc/design_review.rst)
 holds the review of the plan and [doc/design_notes.rst](doc/design_notes.rst)
 the failures met while building.
