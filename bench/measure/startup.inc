@@ -6,6 +6,7 @@ meas tran settleb when errorb=1m cross=last
 * last time point rounds below it
 let lasta = errora[length(errora)-1]
 let lastb = errorb[length(errorb)-1]
+print lasta lastb
 let settle_us = 1e6*max(settlea, settleb)
 if lasta >= 1m or lastb >= 1m
   echo not settled at the end of the run
