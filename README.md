@@ -27,6 +27,10 @@ Z_P of one conveyor with Z_M1 of the other, giving 2 Vd/R_X.
              conveyor B mirrors A through S1 to S6 to INM; S11 and S12 tie INP and INM to VCM
 ```
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, modes,
+trim sequence, electrical characteristics over the corners, main curves and
+layout.
+
 ## Results
 
 Not signed off. The tables below are signoff's spec/table.md of the two
@@ -135,6 +139,7 @@ The crossings of the specification's ranges are in
 | `make rules` | measures LU.b and the wide-metal spacing rules on the core's layout with layout/rules.py |
 | `make crossings` | runs the shortest benches once at the crossings of the specification's ranges (crossings/libpima.toml), outside CI; the results are in doc/crossings.rst |
 | `make model-sweeps` | runs bench model at tt, ss_cold and ff_hot and sweeps the Verilog-A model with each run's parameters (linearity, frequency response in both modes, all 64 trim codes) into CSV files under build/model/, outside CI; the results are in doc/model.rst |
+| `make datasheet` | installs matplotlib and redraws the datasheet's curves and characteristics table in doc/datasheet/ with doc/plots.py, from a whole run of signoff/libpima.toml in build/ (or DATASHEET_VALUES) and the CSV files of `make model-sweeps` |
 | `make test` | builds the controller for cosimulation and the core's layout, runs the project's own tests on every core (pytest with pytest-xdist) and `make rules`, prints signoff/pending, and runs `signoff run` whole on signoff/core.toml and signoff/libpima.toml |
 
 The project needs `signoff`, the sign-off tool on the design machines, with
