@@ -460,3 +460,22 @@ drove the offset search to an end of its range, which read as an offset of
 also printed an error, which voids the run in signoff, but the comparator's
 search gave no sign at all. Bench core_follow still prints the larger error of
 the conveyor that can be read when the other cannot, beside ngspice's error.
+
+Mode memory across reset
+------------------------
+
+Rows modes_volt_vm_en_low_vcm and modes_volt_vm_en_low_sensor miss because
+the reset decode reads the mode pins alone, and with neither pin set it must
+hold a current source. To keep the clamps off a voltage sensor when VM falls
+just before EN, the controller was given a flop that EN does not reset, set
+while VOLT is selected and cleared while CURR is, and the decode left the
+clamps and S2 open in reset while it was set and neither pin was. In a copy of
+the controller, the logic bench counted no miss of the T1 case, but the reset
+test found 18 unknown outputs (the clamps and S2 from power-up with neither
+pin set, and with both set until the flop is first clocked), so row
+logic_reset fails (bench/logic/run.py on a copy of commit 50abf54,
+2026-12-25). Any state that lasts through reset is undefined at power-up,
+because EN is the controller's only reset, and in silicon it could leave a
+current source unheld from power-up. The change was not kept. A memory of the
+mode needs a power-on reset from the supplies, which the design does not
+have, and the rows stay missed.
