@@ -472,7 +472,8 @@ while VOLT is selected and cleared while CURR is, and the decode left the
 clamps and S2 open in reset while it was set and neither pin was. In a copy of
 the controller, the logic bench counted no miss of the T1 case, but the reset
 test found 18 unknown outputs (the clamps and S2 from power-up with neither
-pin set, and with both set until the flop is first clocked), so row
+pin set, and the clamps after reset with both set, since PARK never writes
+the flop), so row
 logic_reset fails (bench/logic/run.py on a copy of commit 50abf54,
 2026-12-25). Any state that lasts through reset is undefined at power-up,
 because EN is the controller's only reset, and in silicon it could leave a
