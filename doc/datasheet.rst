@@ -220,6 +220,9 @@ and "model" that the figure compares the Verilog-A model with the transistors.
 Typical curves
 --------------
 
+The model's curves come from one run of make model-sweeps at commit 510d570
+(2026-12-25), whose model and block decks are those of commit 50abf54.
+
 .. figure:: datasheet/gm_frequency.png
 
    Voltage-mode transconductance against frequency with the outputs held at

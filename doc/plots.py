@@ -55,7 +55,7 @@ def read_values(path):
                 number = float(line["value"])
             except ValueError:
                 fail(f"{path}: unreadable value {line['value']!r} in row {line['row']}")
-            corner = line["where"].split()[0]
+            corner = line["where"].split()[0].rstrip(",")
             values.setdefault(line["row"], {}).setdefault(corner, []).append((line["where"], number))
     if not values:
         fail(f"{path} holds no figures")
@@ -214,7 +214,7 @@ def write_table(values, rows, out, run):
         for corner in CORNERS:
             if corner in found:
                 cells.append(cell(found[corner]))
-            elif corner not in spec.get("corners", CORNERS):
+            elif found or corner not in spec.get("corners", CORNERS):
                 cells.append("")
             else:
                 cells.append("not run")

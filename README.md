@@ -34,27 +34,22 @@ layout.
 ## Results
 
 Not signed off. The tables below are signoff's spec/table.md of the two
-configurations from one run of `.ci/run` on a clean clone of commit f14ec31
-(2026-12-25, empty HOME, 117 minutes, about 35 of them with scratch runs
-sharing the machine), copied as printed. signoff/core.toml ended SIGNOFF
-PASS. The run of signoff/libpima.toml ended SIGNOFF FAIL: the start-up run at
-ss_cold stopped with "timestep too small" at 7.28 us in the supply ramp, so
-row startup reads "not measured", and rows modes_volt_vm_en_low_vcm and
-modes_volt_vm_en_low_sensor were missed as listed in
-[signoff/pending](signoff/pending). Every other row that is not pending gave
-its figure and was met, all 61 trim runs among them, and the faults check
-passed. The start-up bench has taken 10 ns steps since that run. With them
-its three runs settled in 14.24 us at tt, 17.90 us at ss_cold and 10.45 us at
-ff_hot in a clean-clone run of commit 44d0799, whose trim bench took 200 ns
-steps and stopped in three of its 61 runs (see the design notes). The trim
-bench is back at 50 ns steps, as at commit f14ec31, and no clean-clone run of
-the tree with both has gone through whole.
+configurations from one run of `.ci/run` on a clean clone of commit 50abf54
+(2026-12-25, empty HOME, 92 minutes), copied as printed. signoff/core.toml
+ended SIGNOFF PASS, with DRC, LVS and extraction of the core passed. The run of
+signoff/libpima.toml ended SIGNOFF OPEN: every row was met but
+modes_volt_vm_en_low_vcm and modes_volt_vm_en_low_sensor, which are listed in
+[signoff/pending](signoff/pending), and the stretch row noise, which gates
+nothing. The faults check caught all three of its planted faults (362 s), and
+that of signoff/core.toml its one.
 
 Every bench that includes the core simulated the core's capacitance
 extraction, with the bias, gates, trim DACs, comparator and level shifters on
 their schematics. The Status column says "on the schematic" for every row,
 because a configuration of kind models does not tell an extracted block from a
-schematic one. Where names the corner, or corner and mismatch sample, of the
+schematic one. Row model_gm compares the Verilog-A model with the
+transistors, and the logic rows come from the controller's own testbench,
+reset test and flow (see "Controller verification"). Where names the corner, or corner and mismatch sample, of the
 worst figure, and Least and Greatest span the runs of the row: tt, ss_cold and
 ff_hot, with 20 mismatch samples at each for the offset, cycle and CMRR rows of
 the trim, or tt alone where the row says so in signoff/libpima.toml.
@@ -77,13 +72,13 @@ the trim, or tt alone where the row says so in signoff/libpima.toml.
 | input-referred shift from code 0 to code 63, the +-32 mV of 64 one-millivolt codes about mid-rise | at least 63 | 66.221 | mV | tt | 66.221 | 66.221 | met on the schematic |
 | largest input-referred step between adjacent codes | at most 1.1 | 1.0511 | mV | tt | 1.0511 | 1.0511 | met on the schematic |
 | conveyor loop phase margin, both conveyors, both modes, in the whole amplifier | at least 45 | 74.952 | deg | ff_hot | 74.952 | 103.81 | met on the schematic |
-| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 |  | us |  |  |  | not measured |
-| Verilog-A voltage-mode transconductance against the transistors at the same corner | at least -2, at most 2 |  | % |  |  |  | not measured |
-| self-checking bench of the trim and mode logic around its model | at most 0 |  | failures |  |  |  | not measured |
-| outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| router DRC, antenna and unrouted nets after the stock flow | at most 0 |  | violations |  |  |  | not measured |
+| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 17.9 | us | ss_cold | 10.446 | 17.9 | met on the schematic |
+| Verilog-A voltage-mode transconductance against the transistors at the same corner | at least -2, at most 2 | 0.28947 | % | ss_cold | 0.17965 | 0.28947 | met on the schematic |
+| self-checking bench of the trim and mode logic around its model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2998.9 | ns | tt | 2998.9 | 2998.9 | met |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1142 | ns | tt | 0.1142 | 0.1142 | met |
+| router DRC, antenna and unrouted nets after the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | voltage-mode transconductance from a 10 kHz, 0.5 V peak signal after the start-up trim, transistors with logic | at least 4.85, at most 5.15 | 5.0145 | uA/V | tt | 5.0145 | 5.0145 | met on the schematic |
 | current-mode gain from a 10 kHz, 0.5 uA peak signal after a power-up with the clock held, transistors with logic | at least -2.04, at most -1.96 | -2.0151 | A/A | tt | -2.0151 | -2.0151 | met on the schematic |
 | charge that VCM delivers from TRIM to VOLT at the end of the start-up trim, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0039257 | pC | tt | 0.0039257 | 0.0039257 | met on the schematic |
