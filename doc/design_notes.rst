@@ -480,3 +480,19 @@ because EN is the controller's only reset, and in silicon it could leave a
 current source unheld from power-up. The change was not kept. A memory of the
 mode needs a power-on reset from the supplies, which the design does not
 have, and the rows stay missed.
+
+Input noise at ss_cold
+----------------------
+
+The stretch row noise reads 573.8 nV/rtHz at ss_cold and 432.7 at tt against
+400 (clean-clone CI run at commit 50abf54). A copy of that run's ss_cold deck
+(extracted core) was run again with a summary of each device's contribution
+at 10 kHz. Of the output noise power, the fingers of MN1 and MN2 give 47 %,
+the I_B pMOS sources 19 %, the current amplifier's tail 17 % and MN3 and MN4
+8 %. R_X gives 2 % and the 100 kOhm loads 1.5 %. Flicker noise is 58 % of
+the MN1 and MN2 share and 80 % of the tail's, and channel thermal noise is
+about 30 % of the total. The current amplifier's devices, not the op-amp's
+pair, set the noise, so the row can only be met with several times the gate
+area in MN1 to MN4, the tail and the I_B sources, which means a new core
+layout. The tail's share also shows that its noise does not cancel between
+Z_P and Z_M1, whose devices differ in length. The row stays missed.
