@@ -494,5 +494,6 @@ the MN1 and MN2 share and 80 % of the tail's, and channel thermal noise is
 about 30 % of the total. The current amplifier's devices, not the op-amp's
 pair, set the noise, so the row can only be met with several times the gate
 area in MN1 to MN4, the tail and the I_B sources, which means a new core
-layout. The tail's share also shows that its noise does not cancel between
-Z_P and Z_M1, whose devices differ in length. The row stays missed.
+layout. The tail's share suggests that its noise does not cancel between Z_P
+and Z_M1, whose devices differ in length, which was not looked into further.
+The row stays missed.
