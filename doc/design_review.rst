@@ -490,3 +490,95 @@ a current source, a wiring error; DONE 14.25 to 15.0 cycles after EN with the
 clock running. In ngspice S2 never closed while S1 conducted, with an overlap
 below 0.01 fC and a gap at 0.5 V of 2.1 to 4.8 ns, and the detector's stage
 came up in the supply ramp at ss, -40 C, 3.0 V without a stop.
+
+Review of a proposed mode memory with a power-on reset
+------------------------------------------------------
+
+To keep the clamps off a voltage sensor when VM falls before EN (T1), a
+change was proposed and reviewed before any of it is built: a power-on reset
+on the VDDD side (por_n, low until both supplies are valid), a controller flop
+volt_held reset only by por_n, set while VOLT is selected and cleared while
+CURR is, and a reset decode that leaves the clamps and S2 open with neither
+or both pins set while volt_held is set. The clamp target in PARK and TRIM
+also takes !volt_held. A reviewer who had no part in the change ran the
+proposed controller beside the current one in Icarus on a scratch testbench
+(cases A1 to F6), the project's logic bench and reset test on the patched
+copy, and read the rest. No ngspice, synthesis or gate-level run was made, so
+the charges of the T1 rows under the change are not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Finding
+     - Status
+   * - V1
+     - Serious. The proposal leaves por_n unconnected in the cosimulation
+       wrapper and bench/controller.inc. Icarus compiles it without a
+       warning, por_n reads z and volt_held stays unknown, so in reset with
+       neither or both pins the clamps and S2 are unknown (30 failures and
+       24 unknown outputs in the project's bench).
+     - To be fixed with the change: por_n wired through the wrapper,
+       controller.inc and pima_analog from the power-on reset's transistors.
+   * - V2
+     - Minor, a trade-off. A current source connected in reset with neither
+       or both pins set after a VOLT use floats for 137.5 us, through reset,
+       TRIM and PARK, until CM is selected (case C1). The current design
+       already floats a source connected in PARK after VOLT (32.5 us, 62.5 us
+       with the change).
+     - No logic fix, because the decode cannot know the source. The README
+       must tell the user to select CM alone before connecting a current
+       source after voltage mode, and the bench must count C1 as a known miss.
+   * - V3
+     - Minor. T1, T4 and U4 before the first VOLT since power-up or since the
+       last CURR are unchanged (the sensor clamped for 20 to 30 us). After a
+       VOLT use all three leave the sensor unclamped.
+     - The README keeps the rule to hold VM alone through reset until the
+       first trim reaches VOLT. T4 and U4 cases to run from power-up.
+   * - V4
+     - Note. With CM alone held through reset after a VOLT use, the clamp
+       target reads the registered volt_held one edge late, so it and the
+       reset term hand over on one edge, ordered only by gate delays (as S7).
+     - Take volt_held's next state in the clamp target, as curr_last_next
+       is taken. Tried on a copy: the cycle of overlap returns and the
+       project's bench is unchanged.
+   * - V5
+     - Note. A por_n pulse from a VDDD dip clears volt_held, so the clamps
+       close on a sensor for 21 us in reset, or for 130 us in a retrim until
+       VOLT is selected.
+     - On the safe side for a current source. The power-on reset must not
+       chatter.
+   * - V6
+     - Note. por_n released while VOLT is selected is a recovery violation
+       on volt_held.
+     - Release por_n through two flops reset by it, with a false path on
+       por_n in the flow's constraints.
+   * - V7
+     - Note. A testbench that sets por_n only by an initialiser gives no
+       falling edge, and 16 outputs stay unknown.
+     - Drive por_n from unknown to 0 in the reset test, as EN is.
+   * - V8
+     - Note. por_n resets only volt_held, so EN must still stay low until
+       both supplies are valid (R5).
+     - Hold reset_n low while por_n is low as well, which would drop R5's
+       rule for the user.
+   * - V9
+     - Note. In reset with neither or both pins after VOLT, S1 and S2 are
+       both open and Y floats, as with VM alone today.
+     - Intended, to be stated in the README.
+   * - V10
+     - Note. The proposal's comments say that only power-up clears the
+       flop, which CURR also does, and the decode comments describe the old
+       rule.
+     - To be reworded with the change.
+
+The power-on reset must hold por_n low from the lowest VDDD at which a flop
+keeps a state, for either supply order and any ramp, release below 1.08 V
+VDDD and 3.0 V VDD at every corner with hysteresis, fall again on any VDDD
+dip that can upset a flop, stay quiet while VDD ramps with VDDD up, and work
+without the clock or IREF. It then needs a start-up row, counts in the supply
+current row and is simulated as transistors in every whole-circuit bench.
+With these fixes the reviewer would accept the change: it removes T1 for the
+sequence it targets and weakens no case in which the kind of source stays
+the same. None of it is built yet.
