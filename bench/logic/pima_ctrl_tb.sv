@@ -362,6 +362,24 @@ module pima_ctrl_tb;
         source = new_source;
     endtask
 
+    // the mode pins change a given number of cycles into the trim, and the
+    // trim must still end on its code and enter the new pins' state
+    task automatic change_in_trim(input string name, input int step, input logic from_vm, input logic from_cm,
+                                  input int from_source, input logic to_vm, input logic to_cm, input int to_source,
+                                  input real nulling_offset, input string state, input logic [6:0] word);
+        begin_case($sformatf("%s %0d cycles into the trim", name, step));
+        setup(from_vm, from_cm, from_source);
+        offset = nulling_offset;
+        after_edge(3_000.0);
+        en = 1'b1;
+        cycles(step);
+        #(2_500.0);
+        change_mode(to_vm, to_cm, to_source);
+        finish_trim(nulling_offset);
+        cycles(5);
+        expect_state(state, word);
+    endtask
+
     task automatic stop_clock;
         @(negedge clk);
         clock_on = 1'b0;
@@ -643,41 +661,9 @@ module pima_ctrl_tb;
 
         // mode pins change during the trim, from the second cycle on
         for (int step = 2; step <= 14; step += 3) begin
-            begin_case($sformatf("CM to VM %0d cycles into the trim", step));
-            setup(0, 1, CURRENT);
-            offset = 27.2;
-            after_edge(3_000.0);
-            en = 1'b1;
-            cycles(step);
-            #(2_500.0);
-            change_mode(1, 0, VOLTAGE);
-            finish_trim(27.2);
-            cycles(5);
-            expect_state("VOLT", WORD_VOLT);
-
-            begin_case($sformatf("VM to CM %0d cycles into the trim", step));
-            setup(1, 0, VOLTAGE);
-            offset = 36.8;
-            after_edge(3_000.0);
-            en = 1'b1;
-            cycles(step);
-            #(2_500.0);
-            change_mode(0, 1, CURRENT);
-            finish_trim(36.8);
-            cycles(5);
-            expect_state("CURR", WORD_CURR);
-
-            begin_case($sformatf("CM to neither %0d cycles into the trim", step));
-            setup(0, 1, CURRENT);
-            offset = 7.7;
-            after_edge(3_000.0);
-            en = 1'b1;
-            cycles(step);
-            #(2_500.0);
-            pins(0, 0);
-            finish_trim(7.7);
-            cycles(5);
-            expect_state("PARK", WORD_PARK_CLAMPED);
+            change_in_trim("CM to VM", step, 0, 1, CURRENT, 1, 0, VOLTAGE, 27.2, "VOLT", WORD_VOLT);
+            change_in_trim("VM to CM", step, 1, 0, VOLTAGE, 0, 1, CURRENT, 36.8, "CURR", WORD_CURR);
+            change_in_trim("CM to neither", step, 0, 1, CURRENT, 0, 0, CURRENT, 7.7, "PARK", WORD_PARK_CLAMPED);
         end
 
         // CM rising after each of the first ten half cycles, neither pin before (S4)
