@@ -141,8 +141,6 @@ def plot_frequency(model, out, stem, quantity, label, png):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         path = model / f"{stem}_{corner}.csv"
-        if corner != "tt" and not path.is_file():
-            continue
         columns = read_model(path)
         frequency = column(columns, "frequency_hz", path)
         axes.semilogx(frequency, column(columns, quantity, path), color=COLOURS[corner], label=corner)
