@@ -1,4 +1,4 @@
-.subckt pima_ctrl_xspice clk en vm cm cmp done t5 t4 t3 t2 t1 t0 cmp_en half_en
+.subckt pima_ctrl_xspice clk en vm cm cmp strobe done t5 t4 t3 t2 t1 t0 cmp_en half_en
 + sw_y_in sw_y_cm sw_rx sw_x_in sw_out sw_load sw_clamp vddd
 
 * inputs
@@ -19,7 +19,7 @@ ccmp cmp 0 15f
 
 * logic
 acontroller [clk_d en_d vm_d cm_d cmp_d]
-+ [done_d t5_d t4_d t3_d t2_d t1_d t0_d cmp_en_d half_en_d
++ [strobe_d done_d t5_d t4_d t3_d t2_d t1_d t0_d cmp_en_d half_en_d
 + sw_y_in_d sw_y_cm_d sw_rx_d sw_x_in_d sw_out_d sw_load_d sw_clamp_d] pima_ctrl_logic
 * signoff links the compiled controller into each run folder, because ngspice
 * lowers the case of this path
@@ -28,15 +28,16 @@ acontroller [clk_d en_d vm_d cm_d cmp_d]
 * outputs
 * The vddd pin is kept for the gate-level netlist. The bridges take
 * their level from the vddd parameter.
-abridge_out [done_d t5_d t4_d t3_d t2_d t1_d t0_d cmp_en_d half_en_d
+abridge_out [strobe_d done_d t5_d t4_d t3_d t2_d t1_d t0_d cmp_en_d half_en_d
 + sw_y_in_d sw_y_cm_d sw_rx_d sw_x_in_d sw_out_d sw_load_d sw_clamp_d]
-+ [done t5_s t4_s t3_s t2_s t1_s t0_s cmp_en_s half_en_s
++ [strobe_s done t5_s t4_s t3_s t2_s t1_s t0_s cmp_en_s half_en_s
 + sw_y_in_s sw_y_cm_s sw_rx_s sw_x_in_s sw_out_s sw_load_s sw_clamp_s] pima_ctrl_out
 .model pima_ctrl_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=10n t_fall=10n
 
 * each output to pima_analog drives through 1 kOhm, the source resistance of the
 * digital pins; done goes to no gate
+rstrobe strobe_s strobe 1k
 r5 t5_s t5 1k
 r4 t4_s t4 1k
 r3 t3_s t3 1k

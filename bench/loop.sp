@@ -10,7 +10,7 @@ vddd vddd 0 {vddd}
 vmid vmid 0 {vdd/2}
 iref 0 iref 1u
 rref iref 0 10meg
-vclk clk 0 0
+estrobe strobe 0 vddd 0 1 $ the controller holds the strobe high outside the trim
 
 * mode: volt=1 drives the inputs through 1 kOhm, volt=0 leaves the current sources alone
 .param volt=1 acp=1 acm=0 acc=0
@@ -30,7 +30,7 @@ csm inm 0 2p
 
 xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp vddd pins
 + code=32 yin={volt} ycm={1-volt} xrx={volt} xin={1-volt} outpin=1 outload=0
-xdut vdd 0 vddd iref inp inm vcm vmid outp outm clk cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
+xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
 + y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
 
 * outputs: 100 kOhm and 10 pF in volt, held at vmid in curr

@@ -39,10 +39,10 @@ rinp rsinp inp 1k
 rinm rsinm inm 1k
 
 * controller, its outputs through 1 kOhm
-xctrl clk en vm cm cmp done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
+xctrl clk en vm cm cmp strobe done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
 + y_in y_cm x_rx x_in out_pin out_load clamp vddd pima_ctrl_xspice
 
-xdut vdd 0 vddd iref inp inm vcm vmid outp outm clk cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
+xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
 + y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
 
 * loads: 100 kOhm and 10 pF to vmid, current read in series

@@ -28,10 +28,10 @@ rinp sinp inp 1k
 rinm sinm inm 1k
 
 * controller, its outputs through 1 kOhm
-xctrl clk en vm cm cmp done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
+xctrl clk en vm cm cmp strobe done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
 + y_in y_cm x_rx x_in out_pin out_load clamp vddd pima_ctrl_xspice
 
-xdut vdd 0 vddd iref inp inm vcm vmid outp outm clk cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
+xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
 + y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
 
 * loads: 100 kOhm and 10 pF to vmid
@@ -41,7 +41,7 @@ clp outp vmid 10p
 clm outm vmid 10p
 
 .control
-save en done d5 d4 d3 d2 d1 d0 outp outm vmid vddd xdut.lp xdut.lm vdd#branch vddd#branch
+save en done d5 d4 d3 d2 d1 d0 outp outm vmid vdd vddd xdut.lp xdut.lm xdut.lstrobe vdd#branch vddd#branch
 * 50 ns steps at most, because some mismatch samples stopped with a time step
 * too small during the supply ramp with 250 ns
 tran 20n 230u 0 50n

@@ -10,7 +10,7 @@ vmid vmid 0 {vdd/2}
 vcm vcm 0 1.35
 iref 0 iref 1u
 rref iref 0 10meg
-vclk clk 0 0
+estrobe strobe 0 vddd 0 1 $ the controller holds the strobe high outside the trim
 
 * inputs through 1 kOhm
 .param vd=0
@@ -22,7 +22,7 @@ rinm sinm inm 1k
 * volt state, mid code
 xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp vddd pins
 + code=32 yin=1 ycm=0 xrx=1 outpin=1 outload=0
-xdut vdd 0 vddd iref inp inm vcm vmid outp outm clk cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
+xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
 + y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
 
 * loads: 100 kOhm and 10 pF to vmid, current read in series

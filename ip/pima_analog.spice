@@ -1,7 +1,7 @@
 * pima_analog: core, 18 gates, two trim dacs, trim loads, comparator, bias, level shifters
 * control inputs are at vddd level from the controller, cmp is the decision back at vddd level
 
-.subckt pima_analog vdd vss vddd iref inp inm vcm vmid outp outm clk cmp
+.subckt pima_analog vdd vss vddd iref inp inm vcm vmid outp outm strobe cmp
 + d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp
 
 xbias iref vbp vbpc vbnc vb34 vnull idaca idacb icmp vdd vss bias
@@ -11,7 +11,7 @@ xwop op vss cparasitic c=40f
 xwom om vss cparasitic c=40f
 
 * level shifters up
-xlc clk lclk lclkb vddd vdd vss level_up
+xlstrobe strobe lstrobe lstrobeb vddd vdd vss level_up
 xl5 d5 ld5 ln5 vddd vdd vss level_up
 xl4 d4 ld4 ln4 vddd vdd vss level_up
 xl3 d3 ld3 ln3 vddd vdd vss level_up
@@ -80,7 +80,7 @@ xdaca xa vmid idaca ld5 ld4 ld3 ld2 ld1 ld0 ln5 ln4 ln3 ln2 ln1 ln0 vss vdd vdd 
 xdacb xb vmid idacb ln5 ln4 ln3 ln2 ln1 ln0 ld5 ld4 ld3 ld2 ld1 ld0 lhalf lhalfb vdd vss trim_dac
 
 * comparator, inputs crossed so that 1 asks for a higher code
-xcmp lm lp lclk lcmp_en icmp lcmp vdd vss comparator
+xcmp lm lp lstrobe lcmp_en icmp lcmp vdd vss comparator
 xld lcmp cmp vddd vdd vss level_down
 
 * estimated wire loads on the pins
@@ -92,7 +92,7 @@ xwvcm vcm vss cparasitic c=50f
 xwiref iref vss cparasitic c=100f $ pin net to the bias and on to the mirror gates of both conveyors
 
 * estimated wire loads on the level shifter outputs, each routed from the shifter row to its gates
-xwlclk lclk vss cparasitic c=20f
+xwlstrobe lstrobe vss cparasitic c=20f
 xwlcmpen lcmp_en vss cparasitic c=20f
 xwld5 ld5 vss cparasitic c=20f $ code lines run to both dacs
 xwln5 ln5 vss cparasitic c=20f

@@ -8,6 +8,7 @@ module pima_ctrl (
     output logic [5:0] trim,
     output logic       cmp_en,
     output logic       half_en,
+    output logic       strobe,
     output logic       sw_y_in,
     output logic       sw_y_cm,
     output logic       sw_rx,
@@ -144,11 +145,11 @@ module pima_ctrl (
         else
             curr_last_next = curr_last;
 
-    // Reset counts as current mode, as the pins decode it in reset below, so
-    // the clamps stay closed from reset into TRIM until VOLT is selected.
+    // Until a mode is registered after reset, no mode counts as the last one,
+    // so the clamps stay open unless the pins select CM alone.
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n)
-            curr_last <= 1'b1;
+            curr_last <= 1'b0;
         else
             curr_last <= curr_last_next;
 
@@ -198,20 +199,37 @@ module pima_ctrl (
             clamp_hold <= target_fall[CLAMP];
         end
 
+    // a mode registered since reset
+    // The pins keep deciding the clamps for one cycle after the registered
+    // terms take over, so the two overlap instead of racing on one edge.
+    logic mode_valid, mode_seen;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            mode_valid <= 1'b0;
+            mode_seen  <= 1'b0;
+        end else begin
+            mode_valid <= mode_valid || mode != PARK;
+            mode_seen  <= mode_valid;
+        end
+
     // gates from the mode pins, without the clock
-    // While EN is low, and for two cycles after reset ends, S2 and the clamps
-    // are closed unless VM alone is selected. S1 opens at once, and the
-    // interlock in the level shifters holds S2 open until S1's gate is off.
-    // The raw EN term closes these gates before the registered terms clear
-    // when EN falls, and the step term keeps them until the flops hold the
-    // same values.
+    // While EN is low, and for two cycles after reset ends, S2 is closed
+    // unless VM alone is selected. Until a mode is registered the clamps close
+    // only with CM alone, so a voltage sensor is never tied to VCM while the
+    // amplifier is disabled.
+    // S1 opens at once, and the interlock in the level shifters holds S2 open
+    // until S1's gate is off. The raw EN term sets these gates before the
+    // registered terms clear when EN falls, and the step term keeps them until
+    // the flops hold the same values.
     // S5 and S6 stay open in reset: X follows R_X, and a current source at the
     // pin returns through the clamps. Closed with the clamps, they would join
     // the untrimmed offset of X to VCM through the clamps for the whole reset.
-    logic pins_hold, pins_to_vcm;
+    logic pins_hold, pins_to_vcm, pins_clamp;
 
     assign pins_hold   = !en || step[3:1] == 3'd0;
     assign pins_to_vcm = pins_hold && !(vm && !cm);
+    assign pins_clamp  = (pins_hold || !mode_seen) && cm && !vm;
 
     // break before make: open on a rising edge, close on the next falling edge
     assign sw_y_in = target_rise[Y_IN] && target_fall[Y_IN];
@@ -231,6 +249,12 @@ module pima_ctrl (
     // at the pin never sees it float. Towards VOLT they open on the rising
     // edge that opens S2, before S1 closes on the falling edge.
     assign sw_clamp = target_rise[CLAMP] || (target_fall[CLAMP] || clamp_hold) && !target_rise[Y_IN]
-                      || pins_to_vcm;
+                      || pins_clamp;
+
+    // comparator strobe, high (latch in reset) outside TRIM
+    // cmp_en changes only just after a rising edge, while the clock holds the
+    // strobe high, so the gate cannot glitch. EN falling may raise it at once,
+    // which only resets the latch.
+    assign strobe = clk || !cmp_en;
 
 endmodule

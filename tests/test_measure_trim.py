@@ -70,3 +70,16 @@ def test_trim_that_never_ends_fails(tmp_path):
 def test_missing_trim_loads_fail(tmp_path):
     found, errors = spice.measure(TRIM, tmp_path, edits=[("vlp lp lm", "vlp lq lm")])
     assert errors and "offset_raw_mv" not in found
+
+
+@pytest.mark.parametrize("stop, edges", [("178u", 5), ("181u", 7), ("151u", 0)])
+def test_strobe_edges_after_done(tmp_path, stop, edges):
+    # DONE at 152 us, the strobe falling at 160 us and every 10 us after, rising 5 us later
+    found, errors = spice.measure(TRIM, tmp_path, tdone="152u", strobe_stop=stop)
+    assert not errors
+    assert found["strobe_edges"] == [pytest.approx(edges, abs=1e-9)]
+
+
+def test_strobe_edges_need_the_strobe(tmp_path):
+    found, errors = spice.measure(TRIM, tmp_path, edits=[("bstrobe lstrobe", "bstrobe lstrobx")])
+    assert errors and "strobe_edges" not in found

@@ -13,7 +13,7 @@ module pima_ctrl_reset_tb;
     localparam real CLOCK_START = 250_000.0;
     localparam real END = 500_000.0;
 
-    logic [15:0] unknown [UNITS];
+    logic [16:0] unknown [UNITS];
     logic checking = 1'b0;
     logic tick = 1'b0;
 
@@ -29,24 +29,24 @@ module pima_ctrl_reset_tb;
 
         logic clk, en, vm, cm;
         logic cmp = 1'b0;
-        logic done, cmp_en, half_en;
+        logic done, cmp_en, half_en, strobe;
         logic [5:0] trim;
         logic sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp;
-        wire [15:0] outputs;
+        wire [16:0] outputs;
 
         pima_ctrl dut (
-            .clk, .en, .vm, .cm, .cmp, .done, .trim, .cmp_en, .half_en,
+            .clk, .en, .vm, .cm, .cmp, .done, .trim, .cmp_en, .half_en, .strobe,
             .sw_y_in, .sw_y_cm, .sw_rx, .sw_x_in, .sw_out, .sw_load, .sw_clamp
         );
 
-        assign #0.001 outputs = {done, trim, cmp_en, half_en, sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load,
+        assign #0.001 outputs = {strobe, done, trim, cmp_en, half_en, sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load,
                                  sw_clamp};
 
         initial begin
             clk = CLOCK == HELD_HIGH;
             en = EN_START_HIGH ? 1'b1 : 1'bx;
             {vm, cm} = PINS;
-            unknown[index] = 16'd0;
+            unknown[index] = 17'd0;
             #(EN_LOW);
             en = 1'b0;
             #(EN_HIGH - EN_LOW);
@@ -64,7 +64,7 @@ module pima_ctrl_reset_tb;
         // every change, and every microsecond, from 1 ns after EN falls
         always @(outputs or tick)
             if (checking)
-                for (int bit_index = 0; bit_index < 16; bit_index++)
+                for (int bit_index = 0; bit_index < 17; bit_index++)
                     if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1 && !unknown[index][bit_index]) begin
                         unknown[index][bit_index] = 1'b1;
                         $display("FAIL at %0.3f us: output %0d unknown after reset, clock %s, EN %s before reset, VM %b, CM %b",

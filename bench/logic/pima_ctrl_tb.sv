@@ -15,6 +15,9 @@ module pima_ctrl_tb;
 
     localparam int NONE = 0, VOLTAGE = 1, CURRENT = 2;
 
+    // stated trade-offs: a voltage sensor tied to VCM, or a current source left floating
+    localparam int SENSOR_CLAMPED = 1, SOURCE_FLOATS = 2;
+
     // gate word: y_in, y_cm, rx, x_in, out, load, clamp
     localparam logic [6:0] WORD_VOLT = 7'b1010100;
     localparam logic [6:0] WORD_CURR = 7'b0101100;
@@ -22,18 +25,19 @@ module pima_ctrl_tb;
     localparam logic [6:0] WORD_PARK_CLAMPED = 7'b0110011;
     localparam logic [6:0] WORD_RESET_VM = 7'b0010000;
     localparam logic [6:0] WORD_RESET_CLAMPED = 7'b0110001;
+    localparam logic [6:0] WORD_RESET_OPEN = 7'b0110000;
 
     logic clk = 1'b0;
     logic clock_on = 1'b0;
     logic en, vm = 1'b0, cm = 1'b0;
     logic cmp = 1'b0;
 
-    logic done, cmp_en, half_en;
+    logic done, cmp_en, half_en, strobe;
     logic [5:0] trim;
     logic sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp;
 
     pima_ctrl dut (
-        .clk, .en, .vm, .cm, .cmp, .done, .trim, .cmp_en, .half_en,
+        .clk, .en, .vm, .cm, .cmp, .done, .trim, .cmp_en, .half_en, .strobe,
         .sw_y_in, .sw_y_cm, .sw_rx, .sw_x_in, .sw_out, .sw_load, .sw_clamp
     );
 
@@ -48,11 +52,12 @@ module pima_ctrl_tb;
     int case_misses = 0;
     string case_name = "power-up";
     string known = "";
+    int known_kind = 0;
     int source = NONE;
     logic started = 1'b0;
 
-    task automatic fail(input string text, input bit clamp_on_sensor = 0);
-        if (known != "" && clamp_on_sensor) begin
+    task automatic fail(input string text, input int trade = 0);
+        if (known != "" && trade != 0 && trade == known_kind) begin
             known_misses++;
             case_misses++;
             $display("known miss (%s) at %0.3f us, case %s: %s", known, $realtime / 1000.0, case_name, text);
@@ -62,10 +67,10 @@ module pima_ctrl_tb;
         end
     endtask
 
-    task automatic check(input bit good, input string text, input bit clamp_on_sensor = 0);
+    task automatic check(input bit good, input string text, input int trade = 0);
         checks++;
         if (!good)
-            fail(text, clamp_on_sensor);
+            fail(text, trade);
     endtask
 
     // analog side
@@ -73,19 +78,22 @@ module pima_ctrl_tb;
     // Outputs are judged 1 ps after they change, so that zero-time steps
     // between two flops of one edge are not taken for overlaps.
     wire [6:0] gates;
-    wire [15:0] outputs;
+    wire [16:0] outputs;
     assign #0.001 gates = {sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp};
-    assign #0.001 outputs = {done, trim, cmp_en, half_en, gates};
+    assign #0.001 outputs = {strobe, done, trim, cmp_en, half_en, gates};
 
     localparam int Y_IN = 6, Y_CM = 5, RX = 4, X_IN = 3, OUT = 2, LOAD = 1, CLAMP = 0;
 
-    // Comparator: strobed on the falling edge, off while cmp_en is low. The
-    // offset is in code steps, so the search must end on the nearest code,
-    // and the half-step unit moves the threshold by half a step.
+    // Comparator: decides on the strobe's falling edge, off while cmp_en is
+    // low. The offset is in code steps, so the search must end on the nearest
+    // code, and the half-step unit moves the threshold by half a step.
     real offset = 0.0;
     real trim_changed = -1.0e12, half_changed = -1.0e12, last_strobe = -1.0e12;
 
-    always @(negedge clk) begin
+    always @(negedge strobe) begin
+        if (started)
+            check(cmp_en === 1'b1 && clk === 1'b0,
+                  $sformatf("strobe fell with cmp_en %b and the clock %b, outside TRIM", cmp_en, clk));
         if (cmp_en === 1'b1) begin
             last_strobe = $realtime;
             check($realtime - trim_changed >= SETTLE && $realtime - half_changed >= SETTLE,
@@ -99,6 +107,16 @@ module pima_ctrl_tb;
             cmp <= 1'b0;
         end
     end
+
+    // the strobe rises with the clock, or as EN falling turns the comparator off
+    always @(posedge strobe)
+        if (started)
+            check(clk === 1'b1 || en === 1'b0, "strobe rose without the clock or EN falling");
+
+    // outside TRIM the strobe idles high, so the 3.3 V side stays still
+    always @(outputs)
+        if (started && outputs[8] === 1'b0)
+            check(outputs[16] === 1'b1, "strobe low with the comparator off");
 
     always @(half_en) half_changed = $realtime;
 
@@ -125,26 +143,26 @@ module pima_ctrl_tb;
     endfunction
 
     // a gate that closes must find its partner open, and open for GAP
-    task automatic break_before_make(input int closing, input int partner, input bit clamp_on_sensor,
+    task automatic break_before_make(input int closing, input int partner, input int trade,
                                      input bit interlocked);
         real gap;
         gap = $realtime - opened[partner];
         check(gates[partner] === 1'b0, $sformatf("%s closed while %s is closed", gate_name(closing),
-                                                 gate_name(partner)), clamp_on_sensor);
+                                                 gate_name(partner)), trade);
         if (gates[partner] === 1'b0 && !interlocked)
             check(gap >= GAP, $sformatf("%s closed %0.3f us after %s opened", gate_name(closing), gap / 1000.0,
-                                        gate_name(partner)), clamp_on_sensor);
+                                        gate_name(partner)), trade);
     endtask
 
     // a gate that opens must find its partner closed, and closed for GAP
-    task automatic make_before_break(input int opening, input int partner);
+    task automatic make_before_break(input int opening, input int partner, input int trade = 0);
         real overlap;
         overlap = $realtime - closed[partner];
         check(gates[partner] === 1'b1, $sformatf("%s opened while %s is open", gate_name(opening),
-                                                 gate_name(partner)));
+                                                 gate_name(partner)), trade);
         if (gates[partner] === 1'b1)
             check(overlap >= GAP, $sformatf("%s opened %0.3f us after %s closed", gate_name(opening),
-                                            overlap / 1000.0, gate_name(partner)));
+                                            overlap / 1000.0, gate_name(partner)), trade);
     endtask
 
     always @(gates) begin
@@ -174,7 +192,7 @@ module pima_ctrl_tb;
                 break_before_make(Y_IN, CLAMP, 0, 0);
             if (gates[CLAMP] === 1'b1 && previous[CLAMP] !== 1'b1) begin
                 if (source == VOLTAGE)
-                    break_before_make(CLAMP, Y_IN, 1, 0);
+                    break_before_make(CLAMP, Y_IN, SENSOR_CLAMPED, 0);
                 else
                     check(gates[Y_IN] === 1'b0, "S11/S12 (sw_clamp) closed while S1 (sw_y_in) is closed");
             end
@@ -189,17 +207,17 @@ module pima_ctrl_tb;
                 if (gates[X_IN] === 1'b0 && previous[X_IN] === 1'b1)
                     make_before_break(X_IN, RX);
                 if (source == CURRENT && gates[X_IN] === 1'b0 && previous[X_IN] === 1'b1)
-                    make_before_break(X_IN, CLAMP);
+                    make_before_break(X_IN, CLAMP, SOURCE_FLOATS);
                 if (source == CURRENT && gates[CLAMP] === 1'b0 && previous[CLAMP] === 1'b1)
-                    make_before_break(CLAMP, X_IN);
+                    make_before_break(CLAMP, X_IN, SOURCE_FLOATS);
             end
 
             // the pins against their source
             if (source == CURRENT)
                 check(gates[CLAMP] === 1'b1 || gates[X_IN] === 1'b1,
-                      "current-source pin floats, no clamp or X gate holds it");
+                      "current-source pin floats, no clamp or X gate holds it", SOURCE_FLOATS);
             if (source == VOLTAGE) begin
-                check(gates[CLAMP] !== 1'b1, "clamps tie the voltage sensor to VCM", 1);
+                check(gates[CLAMP] !== 1'b1, "clamps tie the voltage sensor to VCM", SENSOR_CLAMPED);
                 check(gates[X_IN] !== 1'b1, "S5/S6 join the voltage sensor to X");
             end
         end
@@ -215,9 +233,11 @@ module pima_ctrl_tb;
     always @(source)
         if (started) begin
             if (source == CURRENT)
-                check(gates[CLAMP] === 1'b1 || gates[X_IN] === 1'b1, "current source applied to a floating pin");
+                check(gates[CLAMP] === 1'b1 || gates[X_IN] === 1'b1, "current source applied to a floating pin",
+                      SOURCE_FLOATS);
             if (source == VOLTAGE)
-                check(gates[CLAMP] !== 1'b1 && gates[X_IN] !== 1'b1, "voltage sensor applied to a clamped pin or X", 1);
+                check(gates[CLAMP] !== 1'b1 && gates[X_IN] !== 1'b1, "voltage sensor applied to a clamped pin or X",
+                      SENSOR_CLAMPED);
         end
 
     // after DONE the code holds, and DONE falls only with EN
@@ -244,12 +264,13 @@ module pima_ctrl_tb;
 
     // sequences
 
-    task automatic begin_case(input string name, input string trade_off = "");
+    task automatic begin_case(input string name, input string trade_off = "", input int trade_kind = 0);
         if (known != "" && case_misses == 0)
             $display("note: case %s ran without a miss of its stated trade-off %s", case_name, known);
         cases++;
         case_name = name;
         known = trade_off;
+        known_kind = trade_kind;
         case_misses = 0;
     endtask
 
@@ -339,7 +360,12 @@ module pima_ctrl_tb;
     task automatic expect_reset(input string what);
         logic [6:0] word;
         #(0.01);
-        word = vm === 1'b1 && cm === 1'b0 ? WORD_RESET_VM : WORD_RESET_CLAMPED;
+        if (vm === 1'b1 && cm === 1'b0)
+            word = WORD_RESET_VM;
+        else if (cm === 1'b1 && vm === 1'b0)
+            word = WORD_RESET_CLAMPED;
+        else
+            word = WORD_RESET_OPEN;
         check(gates === word && cmp_en === 1'b0 && half_en === 1'b0 && done === 1'b0 && trim === 6'd0,
               $sformatf("%s: gates %b, cmp_en %b, half_en %b, done %b, trim %0d, expected gates %b, the rest low",
                         what, gates, cmp_en, half_en, done, trim, word));
@@ -352,11 +378,11 @@ module pima_ctrl_tb;
     endtask
 
     // a case that needs other pins starts from reset, nothing on the pins
-    // while they change
+    // while EN falls and they change
     task automatic setup(input logic voltage_mode, input logic current_mode, input int new_source);
+        source = NONE;
         if (en !== 1'b0)
             en_low();
-        source = NONE;
         pins(voltage_mode, current_mode);
         #(10.0);
         source = new_source;
@@ -366,8 +392,9 @@ module pima_ctrl_tb;
     // trim must still end on its code and enter the new pins' state
     task automatic change_in_trim(input string name, input int step, input logic from_vm, input logic from_cm,
                                   input int from_source, input logic to_vm, input logic to_cm, input int to_source,
-                                  input real nulling_offset, input string state, input logic [6:0] word);
-        begin_case($sformatf("%s %0d cycles into the trim", name, step));
+                                  input real nulling_offset, input string state, input logic [6:0] word,
+                                  input string trade_off = "", input int trade_kind = 0);
+        begin_case($sformatf("%s %0d cycles into the trim", name, step), trade_off, trade_kind);
         setup(from_vm, from_cm, from_source);
         offset = nulling_offset;
         after_edge(3_000.0);
@@ -391,7 +418,7 @@ module pima_ctrl_tb;
         pins(voltage_mode, current_mode);
         trim_at(phase, nulling_offset);
         cycles(3);
-        expect_state("after the trim", mode_word(voltage_mode, current_mode, !voltage_mode || current_mode));
+        expect_state("after the trim", mode_word(voltage_mode, current_mode, 1'b0));
     endtask
 
     // EN is unknown at power-up and then held low, the clock held
@@ -424,7 +451,7 @@ module pima_ctrl_tb;
                 en_low();
                 stop_clock;
             end
-            setup(voltage_mode, current_mode, voltage_mode && !current_mode ? VOLTAGE : CURRENT);
+            setup(voltage_mode, current_mode, current_mode && !voltage_mode ? CURRENT : VOLTAGE);
             #(50_000.0);
             expect_reset("reset, clock held");
             en = 1'b1;
@@ -434,7 +461,7 @@ module pima_ctrl_tb;
             clock_on = 1'b1;
             finish_trim(20.3);
             cycles(3);
-            expect_state("after the trim", mode_word(voltage_mode, current_mode, 1'b1));
+            expect_state("after the trim", mode_word(voltage_mode, current_mode, 1'b0));
         end
 
         // every threshold, EN rising at eight places in the cycle
@@ -451,16 +478,16 @@ module pima_ctrl_tb;
                 count++;
             end
 
-        begin_case("trims in CURR and PARK, current source");
+        begin_case("trims in CURR, current source");
         setup(0, 1, CURRENT);
         trim_into(0, 1, 5.3);
         en_low();
         trim_into(0, 1, 58.8, 6_000.0);
-        en_low();
-        pins(0, 0);
+
+        begin_case("trims in PARK, voltage sensor");
+        setup(0, 0, VOLTAGE);
         trim_into(0, 0, 31.6);
-        en_low();
-        pins(1, 1);
+        setup(1, 1, VOLTAGE);
         trim_into(1, 1, 32.4, 9_000.0);
 
         // mode changes by the pins, the sensor matching the mode
@@ -575,7 +602,9 @@ module pima_ctrl_tb;
         cycles(3);
         trim_into(0, 1, 2.2);
 
-        begin_case("EN falling in PARK after CURR and retrim");
+        // CM released with a current source on the pins, then EN low: the
+        // source floats until CM is registered again, the usage limit of R23
+        begin_case("EN falling in PARK after CURR and retrim", "R23", SOURCE_FLOATS);
         after_edge();
         pins(0, 0);
         cycles(5);
@@ -632,7 +661,7 @@ module pima_ctrl_tb;
             end
 
         // the clock may stop after EN falls
-        begin_case("clock stopped in reset, CM falling and rising in reset (S3)");
+        begin_case("clock stopped in reset, CM falling and rising in reset (S3)", "R23", SOURCE_FLOATS);
         setup(0, 1, CURRENT);
         trim_into(0, 1, 50.4);
         en_low();
@@ -663,12 +692,16 @@ module pima_ctrl_tb;
         for (int step = 2; step <= 14; step += 3) begin
             change_in_trim("CM to VM", step, 0, 1, CURRENT, 1, 0, VOLTAGE, 27.2, "VOLT", WORD_VOLT);
             change_in_trim("VM to CM", step, 1, 0, VOLTAGE, 0, 1, CURRENT, 36.8, "CURR", WORD_CURR);
-            change_in_trim("CM to neither", step, 0, 1, CURRENT, 0, 0, CURRENT, 7.7, "PARK", WORD_PARK_CLAMPED);
+            // CM released before the synchroniser has registered it leaves the
+            // clamps to the pins for half a cycle, the usage limit of R23
+            change_in_trim("CM to neither", step, 0, 1, CURRENT, 0, 0, CURRENT, 7.7, "PARK", WORD_PARK_CLAMPED,
+                           step < 3 ? "R23" : "", SOURCE_FLOATS);
         end
 
         // CM rising after each of the first ten half cycles, neither pin before (S4)
         for (int half = 1; half <= 10; half++) begin
-            begin_case($sformatf("CM rising %0d half cycles after EN, neither pin before", half));
+            begin_case($sformatf("CM rising %0d half cycles after EN, neither pin before", half), "R23",
+                       SOURCE_FLOATS);
             setup(0, 0, CURRENT);
             offset = 49.1;
             after_edge(3_000.0);
@@ -680,8 +713,8 @@ module pima_ctrl_tb;
             expect_state("CURR", WORD_CURR);
         end
 
-        // stated trade-offs
-        begin_case("VM falling half a cycle before EN in VOLT (T1)", "T1");
+        // the former trade-offs T1, T4 and U4, which the pins-only clamps in reset remove
+        begin_case("VM falling half a cycle before EN in VOLT (T1)");
         setup(1, 0, VOLTAGE);
         trim_into(1, 0, 23.0);
         after_edge(7_500.0);
@@ -695,7 +728,7 @@ module pima_ctrl_tb;
         trim_into(1, 0, 23.0);
 
         for (int half = 1; half <= 4; half++) begin
-            begin_case($sformatf("VM rising %0d half cycles after EN, neither pin before (T4)", half), "T4");
+            begin_case($sformatf("VM rising %0d half cycles after EN, neither pin before (T4)", half));
             setup(0, 0, NONE);
             offset = 33.3;
             after_edge(3_000.0);
@@ -710,7 +743,7 @@ module pima_ctrl_tb;
         end
 
         for (int delay = 20; delay <= 50; delay += 10) begin
-            begin_case($sformatf("VM falling %0d us after EN, VM alone through reset (U4)", delay), "U4");
+            begin_case($sformatf("VM falling %0d us after EN, VM alone through reset (U4)", delay));
             setup(1, 0, VOLTAGE);
             offset = 14.6;
             after_edge(2_500.0);

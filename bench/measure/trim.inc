@@ -34,4 +34,11 @@ let isupply = -vdd#branch - vddd#branch
 meas tran isum avg isupply from=160u to=170u
 let idd_ua = 1e6*(isum + 1u)
 
-print cycles final_code offset_mv offset_raw_mv cmrr_db idd_ua
+* strobe edges on the 3.3 V side from DONE to the end of the run
+let strobe_high = v(xdut.lstrobe) gt vecmax(v(vdd))/2
+let points = length(strobe_high)
+let after_done = time[1,points-1] gt tdone
+let flips = abs(strobe_high[1,points-1] - strobe_high[0,points-2])
+let strobe_edges = mean(flips*after_done)*(points-1)
+
+print cycles final_code offset_mv offset_raw_mv cmrr_db idd_ua strobe_edges

@@ -22,7 +22,7 @@ cen en 0 5f
 cvm vm 0 5f
 ccm cm 0 5f
 
-xcontroller clk en vm cm cmp done t5 t4 t3 t2 t1 t0 cmp_en half_en
+xcontroller clk en vm cm cmp strobe done t5 t4 t3 t2 t1 t0 cmp_en half_en
 + sw_y_in sw_y_cm sw_rx sw_x_in sw_out sw_load sw_clamp vddd pima_ctrl_xspice
 
 * code read back in units of one step

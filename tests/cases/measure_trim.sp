@@ -2,7 +2,7 @@
 * The outputs hold the current of each input-referred offset in its window and a large
 * current between the windows. Offsets are in volts.
 .param level=1.2 tdone=150u code=37 gm=10u offset135=0.4m offset120=0.1m offset150=0.25m offsetraw=-12m
-+ idd=30u iddd=2u
++ idd=30u iddd=2u strobe_stop=143u
 
 * supplies, and en with the digital supply, all ramped in 10 us
 vdd vdd 0 3.3
@@ -31,12 +31,15 @@ voutp outp outm pwl(0 {guard} 159.8u {guard} 159.9u {v135} 170.1u {v135} 170.2u 
 + 199.8u {guard} 199.9u {v120} 210.1u {v120} 210.2u {guard}
 + 219.8u {guard} 219.9u {v150} 230u {v150})
 
-* trim loads of 1 MOhm before the msb strobe
-.subckt loads ground params: gm=1 offsetraw=0 guard=0
+* trim loads of 1 MOhm before the msb strobe, and the comparator strobe on the 3.3 V side,
+* falling at 10 us + k 10 us and rising 5 us later until strobe_stop, then high
+.subckt loads ground params: gm=1 offsetraw=0 guard=0 strobe_stop=143u
 vlm lm ground 1.65
 vlp lp lm pwl(0 {10*guard} 59.8u {10*guard} 59.9u {-1meg*gm*offsetraw} 70.1u {-1meg*gm*offsetraw} 70.2u {10*guard})
+vclock clock ground pulse(3.3 0 10u 10n 10n 4.99u 10u)
+bstrobe lstrobe ground v = time < {strobe_stop} ? v(clock) : 3.3
 .ends
-xdut 0 loads gm={gm} offsetraw={offsetraw} guard={guard}
+xdut 0 loads gm={gm} offsetraw={offsetraw} guard={guard} strobe_stop={strobe_stop}
 
 .control
 tran 20n 230u 0 50n
