@@ -15,9 +15,9 @@ rref iref 0 10meg
 
 * controller pins through 1 kOhm with 10 ns edges, each control edge 2.5 us from a clock edge
 * cm with the supply, en at 12.5 us, en low from 177.5 to 197.5 us, cm low at
-* 352.5 us and en low at 357.5 us, so that S5 and S6 open, S3 and S4 close and
-* the clamps close on the same event, and the pins stay clamped with neither
-* mode pin set
+* 352.5 us and en low at 357.5 us, so that S5 and S6 open and S3 and S4 close
+* on the same event; with neither mode pin set the clamps stay open and the
+* source floats, the usage limit that the datasheet states
 ven sen 0 pwl(0 0 12.5u 0 12.51u {vddd} 177.5u {vddd} 177.51u 0 197.5u 0 197.51u {vddd} 357.5u {vddd} 357.51u 0)
 vvm svm 0 0
 vcmpin scm 0 pwl(0 0 10u {vddd} 352.5u {vddd} 352.51u 0)

@@ -170,32 +170,34 @@ it uses and calls `make test`.
 | CURR | CM = 1, VM = 0 after trim | VCM | INP, INM | OUTP, OUTM |
 | reset | EN low, until two clock cycles after EN rises | VCM, open while VM alone is selected | R_X | open |
 
-S11 and S12 tie INP and INM to VCM in PARK and TRIM while the last mode
-selected was current mode, until voltage mode is selected, so leaving CURR by
-the mode pins keeps the clamps on. The gates to Y and to the outputs break
+S11 and S12 tie INP and INM to VCM in PARK and TRIM once current mode has
+been registered since EN rose, until voltage mode is selected, so leaving CURR
+by the mode pins keeps the clamps on. The gates to Y and to the outputs break
 before they make: they open on a rising clock edge and close on the next
 falling edge. The X gates and the clamps make before they break, so the
 conveyor loop is never open and a current-source input never floats.
 
 EN falling opens S1, S5, S6 and S7 to S10 at once and closes S3 and S4 at
-once. While EN is low, and for two cycles after reset ends, S2 is closed and
-S11 and S12 tie INP and INM to VCM unless VM alone is selected, all driven
-from the mode pins and EN without the clock. Every controller output is
-therefore known at power-up before CLK runs. S2 closes only once an
-interlock beside the level shifters reads S1's gate line low, at 0.53 to
-0.77 V over the corners, where S1 already passes under 1 nA, so S1 and S2
-never conduct together. The interlock does not keep a sensor off VCM when VM
-falls just before EN, because S11 and S12 close on the same event (see the
-next paragraph). With VM alone selected in reset, Y floats, because S1 and S2
-are both open.
+once. While EN is low, and for two cycles after reset ends, S2 is closed
+unless VM alone is selected. While EN is low, and from reset until a mode is
+registered, the mode pins alone decide the clamps: S11 and S12 close only
+with CM alone selected, and with neither or both pins set INP and INM are left
+at high impedance. These gates are driven from the mode pins and EN without
+the clock, so every controller output is known at power-up before CLK runs.
+S2 closes only once an interlock beside the level shifters reads S1's gate
+line low, at 0.53 to 0.77 V over the corners, where S1 already passes under
+1 nA, so S1 and S2 never conduct together. With VM alone selected in reset, Y
+floats, because S1 and S2 are both open.
 
-The mode pins in reset should match the source on the pins. With a current
-source, any setting but VM alone keeps the clamps on through reset, so the
-pin never floats. With a voltage sensor, VM alone must be held from before EN
-falls until the trim ends, because any other setting ties the sensor to VCM
-through S11 and S12, and reset counts as current mode, so the clamps then
-stay on through TRIM and PARK until VOLT is selected. A 1.5 V sensor against
-1.2 V VCM delivers hundreds of pC that way (row modes_volt_vm_en_low_vcm).
+The mode pins while EN is low must match the source on the pins. With a
+current source attached, CM alone must be held from before EN falls until the
+trim has registered it on the third rising clock edge after EN, because with neither or
+both pins set the clamps are open and the source drives the pin into a
+junction (row modes_curr_cm_en_low_pin, listed in
+[signoff/pending](signoff/pending) as this usage limit). With a voltage
+sensor attached, any setting but CM alone leaves the pins at high impedance,
+so the sensor is never tied to VCM, and VM alone selects voltage mode once the
+trim ends.
 
 CLK need not run after EN falls, and it may stop. It must run from EN rising:
 S9 and S10, and S2 where VM alone is selected, close on the falling edge that
@@ -204,8 +206,10 @@ depending on where EN rises in the cycle.
 
 After EN rises the controller synchronises it for two cycles, holds the trial
 code 100000 for five cycles while the 1 MOhm loads and the comparator settle,
-and then decides one bit a cycle, MSB first. The comparator strobes on the
-falling edge and the decision is registered on the next rising edge. During
+and then decides one bit a cycle, MSB first. The comparator evaluates on the
+falling edge of its strobe, and the decision is registered on the next rising
+edge. The controller gates the strobe (CLK or not cmp_en), so outside TRIM it
+stays high, the comparator's latch stays in reset and no 3.3 V line moves. During
 TRIM one extra trim unit is sunk from X of conveyor B, so the search ends within
 half a step either side of zero. The unit is removed when the search ends, and
 DONE rises at cycle 14. Conveyor A takes the code and conveyor B its
