@@ -200,24 +200,37 @@ module pima_ctrl (
         end
 
     // a mode registered since reset
-    // The pins keep deciding the clamps for one cycle after the registered
-    // terms take over, so the two overlap instead of racing on one edge.
-    logic mode_valid, mode_seen;
+    // The pins keep deciding the clamps for two cycles after the first mode
+    // is registered, so the registered terms lead by a whole cycle instead of
+    // racing them on one edge.
+    logic mode_valid, mode_settled, mode_seen;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            mode_valid <= 1'b0;
-            mode_seen  <= 1'b0;
+            mode_valid   <= 1'b0;
+            mode_settled <= 1'b0;
+            mode_seen    <= 1'b0;
         end else begin
-            mode_valid <= mode_valid || mode != PARK;
-            mode_seen  <= mode_valid;
+            mode_valid   <= mode_valid || mode != PARK;
+            mode_settled <= mode_valid;
+            mode_seen    <= mode_settled;
         end
+
+    // CM alone at the end of reset, held from EN rising
+    // A current source held on CM through reset keeps its clamps if CM is
+    // released before the synchroniser registers it.
+    logic reset_curr;
+
+    always_latch
+        if (!en)
+            reset_curr = cm && !vm;
 
     // gates from the mode pins, without the clock
     // While EN is low, and for two cycles after reset ends, S2 is closed
-    // unless VM alone is selected. Until a mode is registered the clamps close
-    // only with CM alone, so a voltage sensor is never tied to VCM while the
-    // amplifier is disabled.
+    // unless VM alone is selected. While EN is low the clamps close only with
+    // CM alone, so a voltage sensor is never tied to VCM while the amplifier is
+    // disabled, and until a mode is registered they close with CM alone or
+    // with CM alone held at EN rising. Once S1 is due to close they open.
     // S1 opens at once, and the interlock in the level shifters holds S2 open
     // until S1's gate is off. The raw EN term sets these gates before the
     // registered terms clear when EN falls, and the step term keeps them until
@@ -229,7 +242,7 @@ module pima_ctrl (
 
     assign pins_hold   = !en || step[3:1] == 3'd0;
     assign pins_to_vcm = pins_hold && !(vm && !cm);
-    assign pins_clamp  = (pins_hold || !mode_seen) && cm && !vm;
+    assign pins_clamp  = (!en || !mode_seen && !target_rise[Y_IN]) && (cm && !vm || reset_curr);
 
     // break before make: open on a rising edge, close on the next falling edge
     assign sw_y_in = target_rise[Y_IN] && target_fall[Y_IN];
@@ -252,9 +265,19 @@ module pima_ctrl (
                       || pins_clamp;
 
     // comparator strobe, high (latch in reset) outside TRIM
-    // cmp_en changes only just after a rising edge, while the clock holds the
-    // strobe high, so the gate cannot glitch. EN falling may raise it at once,
-    // which only resets the latch.
-    assign strobe = clk || !cmp_en;
+    // The gate opens on a falling edge, through a copy of cmp_en taken on that
+    // edge, and closes with cmp_en on a rising edge. Either change moves the
+    // strobe the way the clock edge beside it does, so no runt pulse can reach
+    // the 3.3 V side whatever the skew. EN falling may raise it at once, which
+    // only resets the latch.
+    logic cmp_en_fall;
+
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n)
+            cmp_en_fall <= 1'b0;
+        else
+            cmp_en_fall <= cmp_en;
+
+    assign strobe = clk || !(cmp_en && cmp_en_fall);
 
 endmodule

@@ -392,9 +392,8 @@ module pima_ctrl_tb;
     // trim must still end on its code and enter the new pins' state
     task automatic change_in_trim(input string name, input int step, input logic from_vm, input logic from_cm,
                                   input int from_source, input logic to_vm, input logic to_cm, input int to_source,
-                                  input real nulling_offset, input string state, input logic [6:0] word,
-                                  input string trade_off = "", input int trade_kind = 0);
-        begin_case($sformatf("%s %0d cycles into the trim", name, step), trade_off, trade_kind);
+                                  input real nulling_offset, input string state, input logic [6:0] word);
+        begin_case($sformatf("%s %0d cycles into the trim", name, step));
         setup(from_vm, from_cm, from_source);
         offset = nulling_offset;
         after_edge(3_000.0);
@@ -613,7 +612,9 @@ module pima_ctrl_tb;
         trim_into(0, 0, 17.9);
         after_edge();
         pins(0, 1);
-        cycles(5);
+        // the first mode registered since reset leaves the clamps to the pins
+        // for two more cycles
+        cycles(6);
         expect_state("CURR", WORD_CURR);
 
         begin_case("EN falling in PARK after VOLT and retrim, nothing on the pins");
@@ -692,10 +693,7 @@ module pima_ctrl_tb;
         for (int step = 2; step <= 14; step += 3) begin
             change_in_trim("CM to VM", step, 0, 1, CURRENT, 1, 0, VOLTAGE, 27.2, "VOLT", WORD_VOLT);
             change_in_trim("VM to CM", step, 1, 0, VOLTAGE, 0, 1, CURRENT, 36.8, "CURR", WORD_CURR);
-            // CM released before the synchroniser has registered it leaves the
-            // clamps to the pins for half a cycle, the usage limit of R23
-            change_in_trim("CM to neither", step, 0, 1, CURRENT, 0, 0, CURRENT, 7.7, "PARK", WORD_PARK_CLAMPED,
-                           step < 3 ? "R23" : "", SOURCE_FLOATS);
+            change_in_trim("CM to neither", step, 0, 1, CURRENT, 0, 0, CURRENT, 7.7, "PARK", WORD_PARK_CLAMPED);
         end
 
         // CM rising after each of the first ten half cycles, neither pin before (S4)
@@ -757,6 +755,46 @@ module pima_ctrl_tb;
             pins(1, 0);
             cycles(5);
             expect_state("VOLT", WORD_VOLT);
+        end
+
+        // CM alone held through reset with a current source, released before
+        // the synchroniser registers it, in half-cycle steps from EN (W2)
+        for (int half = 1; half <= 6; half++) begin
+            begin_case($sformatf("CM released %0d half cycles after EN, CM alone through reset", half));
+            setup(0, 1, CURRENT);
+            offset = 44.2;
+            after_edge(2_500.0);
+            en = 1'b1;
+            #(HALF * half);
+            pins(0, 0);
+            finish_trim(44.2);
+            cycles(3);
+            expect_state("PARK, clamped", WORD_PARK_CLAMPED);
+        end
+
+        // VM, then CM, selected in PARK before any mode is registered, from
+        // neither pin and from both (W3), nothing on the pins
+        for (int delay = 4; delay <= 7; delay++) begin
+            begin_case($sformatf("VM for %0d half cycles, then CM, in PARK after a trim with neither pin", delay));
+            setup(0, 0, NONE);
+            trim_into(0, 0, 12.7);
+            after_edge(7_500.0);
+            pins(1, 0);
+            #(HALF * delay);
+            pins(0, 1);
+            cycles(6);
+            expect_state("CURR", WORD_CURR);
+
+            begin_case($sformatf("CM falling, then CM alone %0d half cycles later, in PARK after a trim with both pins",
+                                 delay));
+            setup(1, 1, NONE);
+            trim_into(1, 1, 51.3);
+            after_edge(7_500.0);
+            pins(1, 0);
+            #(HALF * delay);
+            pins(0, 1);
+            cycles(6);
+            expect_state("CURR", WORD_CURR);
         end
 
         begin_case("end");

@@ -220,7 +220,7 @@ complement. One code step is 1.05 mV at the input at tt.
 The controller has a testbench of its own,
 [bench/logic/pima_ctrl_tb.sv](bench/logic/pima_ctrl_tb.sv), which runs
 rtl/pima_ctrl.sv in Icarus around a behavioural model of the analog side. The
-comparator is strobed on each falling clock edge while cmp_en is high. Its
+comparator decides on each falling edge of the strobe while cmp_en is high. Its
 offset is given in code steps, so the search must end on the nearest code, and
 the half-step unit moves its threshold by half a step while half_en is high.
 Each input pin carries a voltage sensor, a current source or nothing. A
@@ -229,7 +229,7 @@ hold it, and a voltage sensor must meet neither. Where a case changes the kind
 of source, the new one is connected five clock cycles after the mode pins
 change, with nothing on the pins in between.
 
-The bench runs 73 cases:
+The bench runs 74 cases:
 
 - the trim for each of the 64 codes, with the offset 0.3 step to either side
   of the code and EN rising at eight places in the clock cycle
@@ -241,27 +241,31 @@ The bench runs 73 cases:
   reset
 - the mode pins changing during the trim, and CM rising in each of the first
   ten half cycles after EN rises
-- the clamp cases of findings R11, R12, S3 and S5 of the design review, and the
-  stated trade-offs T1, T4 and U4
+- the clamp cases of findings R11, R12, S3, S5, T1, T4 and U4 of the design
+  review
 
 Its checks run on every change of the outputs, judged 1 ps after the change:
 
 | Check | Rule |
 |---|---|
 | trim | DONE within 16 rising clock edges of EN, on the nearest code; MSB decided on a strobe at least 75 us after EN; cmp_en and half_en low at DONE; code held after DONE |
-| strobe | code and half-step unit unchanged for 2.4 us before each strobe |
+| strobe | code and half-step unit unchanged for 2.4 us before each strobe; the strobe falls only with the clock in TRIM, rises only with the clock or EN falling, and is high whenever cmp_en is low |
 | S1 and S2 | never closed together; either closes at least 2.5 us after the other opened, except S2 in reset, where the interlock beside the level shifters orders them |
 | S7, S8 against S9, S10 | never closed together; either closes at least 2.5 us after the other opened |
 | clamps against S1 | never closed together; S1 closes at least 2.5 us after the clamps open, and on a voltage sensor the clamps close at least 2.5 us after S1 opens |
 | X gates | sw_rx or sw_x_in is always closed after the first EN edge; while EN is high either opens only 2.5 us after the other closed, as do sw_x_in and the clamps on a current source |
 | pins | a current-source pin never floats; a voltage sensor is never clamped or joined to X |
-| states | gates, cmp_en and half_en of each state after each change, and the reset state decoded from the mode pins while EN is low |
+| states | gates, cmp_en and half_en of each state after each change, and the reset state decoded from the mode pins while EN is low (clamps closed only with CM alone) |
 | outputs | no output unknown after the first EN edge |
 
 Each failure is printed with its time and case. A miss of a stated trade-off
-(T1, T4 and U4 of the design review, where the clamps close on a voltage
-sensor) is counted apart, as known_misses, and is listed in
-[signoff/pending](signoff/pending).
+is counted apart, as known_misses, and is listed in
+[signoff/pending](signoff/pending). The trade-off now stated is the usage
+limit of finding R23: the cases that leave a current source on the pins while
+CM is released in reset or before the trim registers it (EN falling in PARK
+after CURR, CM falling and rising in reset with the clock stopped, CM rising
+after EN with neither pin before, and CM falling two cycles into the trim),
+where the source floats until CM is registered.
 
 The reset test, [bench/logic/pima_ctrl_reset_tb.sv](bench/logic/pima_ctrl_reset_tb.sv),
 powers up 24 copies of the controller: EN unknown or high before it falls,
@@ -272,17 +276,19 @@ after a held clock starts.
 
 `signoff sim signoff/libpima.toml logic` runs both through
 [bench/logic/run.py](bench/logic/run.py), which compiles them with the
-controller by `iverilog -g2012`. A run at commit 71de257 (2026-12-25) took
-3 s:
+controller by `iverilog -g2012`. A run at commit b6cd2cc (2026-12-25) took
+a few seconds:
 
 | Figure | Value | Limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
 | logic.unknown_outputs | 0 | at most 0 |
-| logic.known_misses | 8 (T1 2, T4 3, U4 3) | reported |
+| logic.known_misses | 22, all of R23 (16 in CM rising after EN, 3 in CM falling two cycles into the trim, 2 in EN falling in PARK after CURR, 1 in the clock stopped in reset) | reported |
 
 With the planted fault tests/faults/sar_keeps_trial_bit.patch applied to a
-copy of that commit, bench/logic/run.py printed failures = 202.
+copy of commit 71de257, bench/logic/run.py printed failures = 202, and with
+tests/faults/strobe_ungated.patch applied to a copy of commit 902de28,
+failures = 4730.
 
 [flow/run.py](flow/run.py) takes the controller through the kit's stock
 OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2, sg13g2_stdcell) with
@@ -294,17 +300,22 @@ timed and repaired in one run, with a 100 kHz clock, 2 us of input and output
 delay and a 5% derate (early 0.95, late 1.05). flow/report.tcl then reads the
 routed block with its extracted parasitics for the worst slack at each corner
 and the antenna and unrouted nets, and the router's DRC count is taken from its
-last iteration. `signoff sim signoff/libpima.toml flow` at commit b5e0ebb
-(2026-12-25) took 2 minutes on two cores:
+last iteration. bench/flow's script (flow/run.py) at commit 902de28
+(2026-12-25) took about 3 minutes on two cores:
 
 | Result | Value |
 |---|---|
-| worst setup slack | 2998.94 ns (slow) |
-| worst hold slack | 0.114 ns (fast), 0.270 ns at slow |
+| worst setup slack | 2998.88 ns (slow) |
+| worst hold slack | 0.115 ns (fast), 0.272 ns at slow |
 | router DRC, antenna and unrouted nets | 0, 0, 0 |
-| cells, without fill | 168 (37 flip-flops) |
-| cell area | 2966.5 um2 |
-| core area | 8491 um2, 35% used |
+| cells, without fill | 177 (39 flip-flops) |
+| cell area | 3122.6 um2 |
+| core area | 9072 um2, 34% used |
+
+The strobe is a combinational output of the clock (CLK or not cmp_en), timed
+as any other output against the 2 us output delay. cmp_en changes only just
+after a rising edge, while CLK holds the strobe high, so the gate cannot
+glitch; the flow does not check that rule.
 
 The hold slack is the flow's hold margin of 0.1 ns and what repair left above
 it. The gate-level netlist is not simulated, so finding S7 of the design review
