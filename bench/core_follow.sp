@@ -16,6 +16,11 @@ vcmp icmp 0 0
 .param vd=0
 vya ya 0 {1.35+vd/2}
 vyb yb 0 {1.35-vd/2}
+* Each X sees only high-impedance drains and r_x to the other X, so only the
+* conveyor loops set its level, and Newton's method from zero misses it. Both
+* start at Y, where the loops hold them, and the nodeset is released before the
+* operating point converges.
+.nodeset v(ra)={1.35+vd/2} v(rb)={1.35-vd/2}
 xdut ya ra ra op om vmid ra yb rb rb om op vmid rb vbp vbpc iref vbnc vb34 vnull vdd 0 core
 
 * outputs held at mid-supply, current read in series
