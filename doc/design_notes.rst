@@ -497,3 +497,30 @@ area in MN1 to MN4, the tail and the I_B sources, which means a new core
 layout. The tail's share suggests that its noise does not cancel between Z_P
 and Z_M1, whose devices differ in length, which was not looked into further.
 The row stays missed.
+
+Operating point of the core follow bench
+----------------------------------------
+
+At ss_cold, bench core_follow took its operating points for a differential
+input of 0 and +0.3 V from ngspice's transient fallback, after gmin and source
+stepping had failed. At tt and ff_hot, and on the schematic, dynamic gmin
+stepping converged. Each X node sees only the cascoded I_B source, the drain
+of MN1 and R_X to the other X node, so only the conveyor loops set its level,
+and Newton's method does not find it from the all-zero start. In a copy of the
+ss_cold run, nodesets on the two X nodes alone were enough for gmin stepping
+to converge, while nodesets on IREF or on the bias lines were not. The only
+nets without a DC path are the bodies of the six R_X strips in the extraction,
+which signoff ties to ground through 1e15 Ohm, and tying them through 1 GOhm
+changed nothing.
+
+The 10 us transient had not settled the loops. It read 386.12 uV for conveyor
+B at +0.3 V, where conveyor A of the mirrored layout read 315.56 uV at -0.3 V
+from a converged operating point, and a fallback run for 1 ms read 316.35 uV.
+The bench now starts each X node at its Y with a nodeset, which ngspice
+releases before the final iterations, so the result is the circuit's own
+operating point, and gmin stepping converges at every corner. Figure
+follow_uv reads 301.31 uV at tt, 315.56 at ss_cold and 263.11 at ff_hot,
+against 301.31, 386.12 and 263.11 before (signoff sim of core_follow,
+extracted core, commits 9378c10 and a966d6d, 2026-12-25). Row follow still
+fails with the op-amp pair's gates swapped, by 1.8 to 2.4 V (fault
+pair_gates_swapped, 2026-12-25).
