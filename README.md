@@ -121,6 +121,13 @@ The core alone (signoff/core.toml, DRC, LVS and extraction passed, core area
 |---|---|---|---|---|---|---|---|
 | largest X_FB to Y error of either conveyor, X loaded by R_X, Y at 1.35 V and 0.3 V either way differential; 1 mV is one trim step at the input and 0.17% of transconductance over that span | at most 1000 | 386.12 | uV | ss_cold | 263.11 | 386.12 | met |
 
+The ss_cold figure is the one that the bench gave from ngspice's transient
+operating point, which had not settled (reproduced at commit 9378c10). With
+the bench's operating point converged, row follow reads 315.56 uV at ss_cold,
+and 301.31 and 263.11 uV at tt and ff_hot as before (`signoff sim
+signoff/core.toml core_follow`, commit a966d6d, 2026-12-25, see the design
+notes).
+
 The crossings of the specification's ranges are in
 [doc/crossings.rst](doc/crossings.rst).
 
