@@ -217,6 +217,47 @@ and "model" that the figure compares the Verilog-A model with the transistors.
 
 .. include:: datasheet/characteristics.rst
 
+The transconductance is 2/R_X, so it follows the rhigh sheet resistance over
+process and temperature, and its limit of 4.85 to 5.15 uA/V holds at tt and
+27 C only. The trim unit is a fixed share of the current into IREF, so the
+input-referred trim step follows R_X in the same way, and its limit of 1.1 mV
+also holds at tt only. The table below gives both away from the typical
+corner. The crossings are five further combinations of process, supply,
+temperature and passives within the specification's ranges, listed in
+Crossings of the ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Value
+     - Run
+   * - Transconductance
+     - tt, 3.3 V, -40 C
+     - 4.321 uA/V
+     - signoff sim of bench vm_dc at tt with the temperature at -40, 27 and
+       85 C, extracted core, no mismatch, commit daecfe4, 2026-12-25
+   * - Transconductance
+     - tt, 3.3 V, 85 C
+     - 5.715 uA/V
+     - the same run
+   * - Temperature coefficient of the transconductance
+     - tt, 3.3 V, -40 to 85 C
+     - 0.22 %/K of 5.008 uA/V at 27 C (0.20 %/K below 27 C, 0.24 %/K above)
+     - the same run
+   * - Transconductance over the crossings
+     - from ss, 3.0 V, -40 C, typical passives, to ff, 3.0 V, 85 C, bcs
+       passives
+     - 4.31 to 7.57 uA/V
+     - bench vm_dc in make crossings, extracted core, no mismatch, commit
+       cb4aa3d, 2026-12-24
+   * - Largest trim step
+     - ss, 3.0 V, -40 C, typical passives
+     - 1.197 mV
+     - bench trim_dac in make crossings, extracted core, no mismatch,
+       commit cb4aa3d, 2026-12-24
+
 Typical curves
 --------------
 

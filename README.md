@@ -129,7 +129,14 @@ signoff/core.toml core_follow`, commit a966d6d, 2026-12-25, see the design
 notes).
 
 The crossings of the specification's ranges are in
-[doc/crossings.rst](doc/crossings.rst).
+[doc/crossings.rst](doc/crossings.rst). The transconductance is 2/R_X and
+follows the rhigh sheet resistance, so the 4.85 to 5.15 uA/V above hold at tt
+and 27 C only. It spans 4.31 to 7.57 uA/V over the crossings, from ss, -40 C
+with typical passives to ff, 85 C with bcs passives (bench vm_dc in `make
+crossings`, extracted core, commit cb4aa3d, 2026-12-24). At tt it is
+4.321 uA/V at -40 C and 5.715 uA/V at 85 C, about 0.22 %/K of its value at
+27 C (`signoff sim signoff/libpima.toml vm_dc --corner tt --at
+temp=-40,27,85`, extracted core, commit daecfe4, 2026-12-25).
 
 ## Use
 
@@ -216,7 +223,10 @@ falling edge and the decision is registered on the next rising edge. During
 TRIM one extra trim unit is sunk from X of conveyor B, so the search ends within
 half a step either side of zero. The unit is removed when the search ends, and
 DONE rises at cycle 14. Conveyor A takes the code and conveyor B its
-complement. One code step is 1.05 mV at the input at tt.
+complement. One code step is 1.05 mV at the input at tt. The trim unit is a
+fixed share of IREF, so the step follows R_X over process and temperature, and
+it is largest at ss, -40 C with typical passives, 1.197 mV (bench trim_dac in
+`make crossings`, extracted core, commit cb4aa3d, 2026-12-24).
 
 ## Controller verification
 
