@@ -121,8 +121,22 @@ The core alone (signoff/core.toml, DRC, LVS and extraction passed, core area
 |---|---|---|---|---|---|---|---|
 | largest X_FB to Y error of either conveyor, X loaded by R_X, Y at 1.35 V and 0.3 V either way differential; 1 mV is one trim step at the input and 0.17% of transconductance over that span | at most 1000 | 386.12 | uV | ss_cold | 263.11 | 386.12 | met |
 
+The ss_cold figure is the one that the bench gave from ngspice's transient
+operating point, which had not settled (reproduced at commit 9378c10). With
+the bench's operating point converged, row follow reads 315.56 uV at ss_cold,
+and 301.31 and 263.11 uV at tt and ff_hot as before (`signoff sim
+signoff/core.toml core_follow`, commit a966d6d, 2026-12-25, see the design
+notes).
+
 The crossings of the specification's ranges are in
-[doc/crossings.rst](doc/crossings.rst).
+[doc/crossings.rst](doc/crossings.rst). The transconductance is 2/R_X and
+follows the rhigh sheet resistance, so the 4.85 to 5.15 uA/V above hold at tt
+and 27 C only. It spans 4.31 to 7.57 uA/V over the crossings, from ss, -40 C
+with typical passives to ff, 85 C with bcs passives (bench vm_dc in `make
+crossings`, extracted core, commit cb4aa3d, 2026-12-24). At tt it is
+4.321 uA/V at -40 C and 5.715 uA/V at 85 C, about 0.22 %/K of its value at
+27 C (`signoff sim signoff/libpima.toml vm_dc --corner tt --at
+temp=-40,27,85`, extracted core, commit daecfe4, 2026-12-25).
 
 ## Use
 
@@ -213,7 +227,10 @@ stays high, the comparator's latch stays in reset and no 3.3 V line moves. Durin
 TRIM one extra trim unit is sunk from X of conveyor B, so the search ends within
 half a step either side of zero. The unit is removed when the search ends, and
 DONE rises at cycle 14. Conveyor A takes the code and conveyor B its
-complement. One code step is 1.05 mV at the input at tt.
+complement. One code step is 1.05 mV at the input at tt. The trim unit is a
+fixed share of IREF, so the step follows R_X over process and temperature, and
+it is largest at ss, -40 C with typical passives, 1.197 mV (bench trim_dac in
+`make crossings`, extracted core, commit cb4aa3d, 2026-12-24).
 
 ## Controller verification
 
