@@ -797,6 +797,24 @@ module pima_ctrl_tb;
             expect_state("CURR", WORD_CURR);
         end
 
+        // a current source attached as CM rises in PARK, with no mode
+        // registered since reset, and CM released again before S5 and S6
+        // close: the pins decide, and the source floats until CURR, once
+        // registered, parks the pins clamped
+        begin_case("CM selected and released within two cycles in PARK after a trim with neither pin",
+                   "R23", SOURCE_FLOATS);
+        setup(0, 0, NONE);
+        trim_into(0, 0, 8.2);
+        after_edge(7_500.0);
+        pins(0, 1);
+        #(1.0);
+        source = CURRENT;
+        #(HALF * 3 + 1_250.0);
+        pins(0, 0);
+        cycles(6);
+        expect_state("PARK, clamped", WORD_PARK_CLAMPED);
+        source = NONE;
+
         begin_case("end");
         cycles(2);
 

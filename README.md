@@ -317,26 +317,25 @@ timed and repaired in one run, with a 100 kHz clock, 2 us of input and output
 delay and a 5% derate (early 0.95, late 1.05). flow/report.tcl then reads the
 routed block with its extracted parasitics for the worst slack at each corner
 and the antenna and unrouted nets, and the router's DRC count is taken from its
-last iteration. bench/flow's script (flow/run.py) at commit 902de28
-(2026-12-25) took about 3 minutes on two cores:
+last iteration. flow/run.py at commit 880dca9 (2026-12-25) took about
+3 minutes on two cores:
 
 | Result | Value |
 |---|---|
-| worst setup slack | 2998.88 ns (slow) |
-| worst hold slack | 0.115 ns (fast), 0.272 ns at slow |
+| worst setup slack | 2998.94 ns (slow) |
+| worst hold slack | 0.115 ns (fast), 0.274 ns at slow |
 | router DRC, antenna and unrouted nets | 0, 0, 0 |
-| cells, without fill | 177 (39 flip-flops) |
-| cell area | 3122.6 um2 |
-| core area | 9072 um2, 34% used |
-
-The strobe is a combinational output of the clock (CLK or not cmp_en), timed
-as any other output against the 2 us output delay. cmp_en changes only just
-after a rising edge, while CLK holds the strobe high, so the gate cannot
-glitch; the flow does not check that rule.
+| cells, without fill | 186 (41 flip-flops, 1 latch) |
+| cell area | 3296.8 um2 |
+| core area | 9299 um2, 35% used |
 
 The hold slack is the flow's hold margin of 0.1 ns and what repair left above
 it. The gate-level netlist is not simulated, so finding S7 of the design review
-stays open.
+stays open. The strobe is a gated copy of the clock and takes no output delay.
+Its gate opens through a copy of cmp_en taken on the falling edge and closes
+with cmp_en on the rising edge, so each change moves the strobe the way the
+clock edge beside it does, and no timing check is needed to keep it free of
+runt pulses.
 
 ## Blocks
 
