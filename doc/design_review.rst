@@ -582,3 +582,164 @@ current row and is simulated as transistors in every whole-circuit bench.
 With these fixes the reviewer would accept the change: it removes T1 for the
 sequence it targets and weakens no case in which the kind of source stays
 the same. None of it is built yet.
+
+Review of the third landing
+---------------------------
+
+The landing of commit 9378c10 was read as built and simulated outside the
+project on new mismatch draws and at conditions that no bench ran. Findings
+R18 to R21 concern the conveyor's sizes and compensation and are taken by its
+redesign, so no run of this landing covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Coverage and status
+   * - R18
+     - The untrimmed offset has a sigma of 10.0 mV at tt and 15.5 mV at
+       ss_cold on new draws, against half spans of 33.8 and 51.0 mV, about
+       3 sigma of cover instead of 4.5.
+     - serious
+     - Size the current amplifier's sources and mirrors and the op-amp's
+       load for abs(mean) + 4.5 sigma inside half the span.
+     - Open, with the conveyor's redesign.
+   * - R19
+     - A trim at 27 C leaves up to 4.05 mV at -40 C, because the untrimmed
+       offset moves faster with temperature than the trim's step.
+     - serious
+     - The same resizing, and the drift stated in the datasheet.
+     - Open, with the conveyor's redesign.
+   * - R20
+     - The transconductance into held outputs peaks by 7.5 dB near 0.94 MHz
+       at tt, and row bandwidth reads the rise.
+     - serious
+     - Compensation that keeps the Miller current out of the Z outputs.
+     - Open, with the conveyor's redesign (pending conveyor_compensation).
+   * - R21
+     - With 20 pF on each input pin the current-mode loop has 33 to 40
+       degrees of phase margin.
+     - serious
+     - Compensation that holds with the pin capacitance.
+     - Open, with the conveyor's redesign.
+   * - R22
+     - The clock's level shifter toggles the comparator's latch at 100 kHz
+       through VOLT and CURR, beside 1 MOhm nodes and the current outputs.
+     - minor
+     - The controller gates the strobe (a copy of the clock held high while
+       the comparator is off), so the strobe's level shifter moves only in
+       TRIM.
+     - Row strobe_after_done, 0 edges from DONE to the end of the run (bench
+       trim, 21 runs at ss_cold, commit b6cd2cc, 2026-12-25). The logic fault
+       strobe_ungated (the bare clock as strobe) gives 4730 failures in the
+       controller's bench. Closed.
+   * - R23
+     - VM falling before EN in VOLT ties a 1.5 V sensor to VCM through the
+       clamps for the whole of EN low, 603 pC from VCM and 533 pC from the
+       sensor inside the row's window.
+     - decision
+     - While EN is low, and from reset until a mode is registered, the mode
+       pins alone decide the clamps, which close only with CM alone. The
+       power-on reset with a mode memory (V1 to V10) is not built, because
+       this rule removes T1, T4 and U4 for every sequence, where the mode
+       memory left them open before the first VOLT (V3) and needed a new
+       block with hard requirements of its own. A current source left on the
+       pins with CM released floats, which the README and datasheet state as
+       a usage limit.
+     - Rows modes_volt_vm_en_low_vcm and _sensor met, 0.0122 and 0.0031 pC
+       (bench modes_volt, tt, commit 880dca9, 2026-12-25). The controller's
+       bench runs T1, T4 and U4 as ordinary cases without a miss, and counts
+       the floating current source as known misses of R23. Row
+       modes_curr_cm_en_low_pin stays in signoff/pending as the usage limit.
+   * - R24
+     - A clean-clone CI run takes 87 to 96 minutes against a landing limit
+       of 120, most of it in the 61 trim runs.
+     - budget
+     - The gated strobe; the trim bench started from an operating point with
+       the supplies up and EN low, with 200 ns steps; one shared VDDD
+       detector in place of sixteen release stacks in the level shifters.
+     - The closing note's table of the slowest runs and the clean-clone time.
+   * - R25
+     - The datasheet states neither the transconductance over process and
+       temperature nor the trim step at ss, -40 C with typical passives.
+     - minor
+     - Both stated with their runs.
+     - doc/datasheet.rst and README.md (commit 9d1b384). Closed.
+   * - R26
+     - Row follow rests on an operating point that converged only through
+       ngspice's transient fallback.
+     - minor
+     - No node floats. The X nodes are set only by the conveyor loops, and
+       Newton's method does not find them from zero at ss_cold. The bench
+       starts each X at its Y with a nodeset.
+     - Gmin stepping converges at every corner. follow_uv 301.31, 315.56
+       and 263.11 uV at tt, ss_cold and ff_hot (signoff sim of core_follow,
+       commit a966d6d, 2026-12-25). Closed.
+
+Review of the pins-only clamps and the gated strobe
+---------------------------------------------------
+
+The rule of R23 and the gated strobe of R22, as first built (commit 902de28),
+were read by a reviewer who had no part in them. The reviewer ran the
+controller beside the one before the change in Icarus on scratch testbenches
+(208 and 584 cases, every gate change integrated into float, clamp and
+overlap times), reran the project's bench and reset test, ran the stock flow
+on a copy and read the timing of the gates from OpenSTA. No ngspice or
+gate-level run was made. T1, T4, U4, R11 and R12 passed as built. Times are
+from EN rising 2.5 us after a clock edge; Ek is the k-th rising edge after EN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Finding
+     - Status
+   * - W1
+     - Serious. The datasheet, the README and signoff/pending still described
+       the old reset decode, under which a current source never floats.
+     - Rewritten to the new rule in the README, datasheet and pending list.
+   * - W2
+     - Minor. With CM alone held through reset, CM released after EN and
+       before the synchroniser registers it opens the clamps at once, for up
+       to 19.5 us. The old decode held them.
+     - A latch keeps CM alone from the end of reset, and the clamps stay
+       closed with it until a mode is registered. The controller's bench
+       releases CM at six half-cycle points after EN (failing on the
+       controller of 902de28, passing now). CM selected with a source in PARK
+       and released again before registration still floats, the usage limit
+       of R23, counted as a known miss.
+   * - W3
+     - Minor. With neither or both pins through the trim, VM and then CM
+       selected 10 to 17.5 us apart close S1 while the pins still hold the
+       clamps, for 5 us.
+     - The pins' clamp term gives way once S1 is due to close. Eight cases in
+       the controller's bench (failing on 902de28, passing now).
+   * - W4
+     - Note. Where the first mode is registered, the pins' term falls on the
+       edge on which the registered clamp term rises, 10 ps apart at the fast
+       corner after routing.
+     - The pins' term now lasts two cycles past the first registered mode,
+       so the registered term leads by a cycle.
+   * - W5
+     - Note. The strobe gate (a NAND of the inverted clock and cmp_en) holds
+       off a runt pulse by 0.10 ns at the fast corner, and no timing check
+       covers it.
+     - The gate opens through a copy of cmp_en taken on the falling edge and
+       closes with cmp_en on the rising edge, so each change moves the strobe
+       the way the clock edge beside it does.
+   * - W6
+     - Note. The flow's setup and hold checks on the strobe output are true
+       by construction and mean nothing.
+     - The strobe takes no output delay in flow/constraint.sdc. The
+       controller's bench checks the 2.4 us settling before each strobe.
+
+Found sound by the same runs: the strobe fell only on a falling clock edge
+with cmp_en high, 11 times a trim as with the bare clock, the MSB strobe 75 to
+85 us after EN, no edge after DONE, and one rise when EN falls with the clock
+low; no unknown output after reset; EN low for half and one cycle and the
+clock stopped in reset gave no fault.

@@ -246,7 +246,7 @@ hold it, and a voltage sensor must meet neither. Where a case changes the kind
 of source, the new one is connected five clock cycles after the mode pins
 change, with nothing on the pins in between.
 
-The bench runs 74 cases:
+The bench runs 89 cases:
 
 - the trim for each of the 64 codes, with the offset 0.3 step to either side
   of the code and EN rising at eight places in the clock cycle
@@ -258,8 +258,9 @@ The bench runs 74 cases:
   reset
 - the mode pins changing during the trim, and CM rising in each of the first
   ten half cycles after EN rises
-- the clamp cases of findings R11, R12, S3, S5, T1, T4 and U4 of the design
-  review
+- the clamp cases of findings R11, R12, S3, S5, T1, T4, U4, W2 and W3 of the
+  design review, and CM released within six half cycles of EN after CM alone
+  was held through reset
 
 Its checks run on every change of the outputs, judged 1 ps after the change:
 
@@ -279,10 +280,11 @@ Each failure is printed with its time and case. A miss of a stated trade-off
 is counted apart, as known_misses, and is listed in
 [signoff/pending](signoff/pending). The trade-off now stated is the usage
 limit of finding R23: the cases that leave a current source on the pins while
-CM is released in reset or before the trim registers it (EN falling in PARK
-after CURR, CM falling and rising in reset with the clock stopped, CM rising
-after EN with neither pin before, and CM falling two cycles into the trim),
-where the source floats until CM is registered.
+CM is not selected in reset, or release CM before it is registered (EN
+falling in PARK after CURR, CM falling and rising in reset with the clock
+stopped, CM rising after EN with neither pin before, and CM selected and
+released within two cycles in PARK after a trim with neither pin), where the
+source floats until CM is registered.
 
 The reset test, [bench/logic/pima_ctrl_reset_tb.sv](bench/logic/pima_ctrl_reset_tb.sv),
 powers up 24 copies of the controller: EN unknown or high before it falls,
@@ -293,14 +295,14 @@ after a held clock starts.
 
 `signoff sim signoff/libpima.toml logic` runs both through
 [bench/logic/run.py](bench/logic/run.py), which compiles them with the
-controller by `iverilog -g2012`. A run at commit b6cd2cc (2026-12-25) took
-a few seconds:
+controller by `iverilog -g2012`. A run of bench/logic/run.py at commit
+86d70be (2026-12-25) took a few seconds:
 
 | Figure | Value | Limit |
 |---|---|---|
 | logic.failures | 0 | at most 0 |
 | logic.unknown_outputs | 0 | at most 0 |
-| logic.known_misses | 22, all of R23 (16 in CM rising after EN, 3 in CM falling two cycles into the trim, 2 in EN falling in PARK after CURR, 1 in the clock stopped in reset) | reported |
+| logic.known_misses | 22, all of R23 (16 in CM rising after EN, 3 in CM selected and released in PARK, 2 in EN falling in PARK after CURR, 1 in the clock stopped in reset) | reported |
 
 With the planted fault tests/faults/sar_keeps_trial_bit.patch applied to a
 copy of commit 71de257, bench/logic/run.py printed failures = 202, and with
