@@ -162,8 +162,8 @@ The gates to Y and to the outputs break before they make. They open on a
 rising clock edge and close on the next falling edge, so two paths are never
 joined. The X gates and the clamps S11 and S12 make before they break, so the
 conveyor loop is never open and a current source on the inputs never floats.
-The clamps tie INP and INM to VCM in PARK and TRIM while the last mode
-selected was current mode, until voltage mode is selected.
+Once current mode has been registered since EN rose, the clamps tie INP and
+INM to VCM in PARK and TRIM until voltage mode is selected.
 
 Enable and trim sequence
 ------------------------
@@ -171,7 +171,11 @@ Enable and trim sequence
 EN must stay low until both supplies are valid. While EN is low, the
 controller is held in reset, and S2 and the clamps are driven from the mode
 pins without the clock, so every gate is defined at power-up before CLK runs.
-CLK may stop while EN is low, and it must run from the rise of EN.
+The clamps then close only with CM alone selected; with neither or both pins
+set INP and INM are left at high impedance. CLK may stop while EN is low, and
+it must run from the rise of EN. The comparator's strobe is a gated copy of
+CLK that stays high outside the trim, so no line on the 3.3 V side moves once
+DONE has risen.
 
 .. list-table::
    :header-rows: 1
@@ -196,12 +200,17 @@ search ends within half a step either side of zero. One code step is about
 1 mV at the input. The trim completes within 16 clock cycles of EN at every
 corner.
 
-The mode pins in reset should match the source on the inputs. With a current
-source, any setting but VM alone keeps the clamps on through reset. With a
-voltage sensor, VM alone must be held from before EN falls until the trim
-ends, because any other setting ties the sensor to VCM through the clamps.
-A 1.5 V sensor against a 1.2 V VCM delivers several hundred pC that way. This
-is a known limitation, listed as unmet in the project's open items.
+The mode pins while EN is low must match the source on the inputs. With a
+current source attached, CM alone must be selected from before EN falls
+until EN rises again, and the clamps then hold the inputs until a mode is
+registered in the trim. With neither or both pins set while EN is low, or
+with CM selected and released again before it is registered, the clamps are
+open, and a current source then
+drives its pin into a junction within microseconds; the project lists this
+usage limit as an unmet row (pin excursion with CM released half a cycle
+before EN falls). With a voltage sensor attached, any setting but CM alone
+leaves the inputs at high impedance, so the sensor is never tied to VCM, and
+VM alone selects voltage mode once the trim ends.
 
 Electrical characteristics
 --------------------------

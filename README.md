@@ -193,10 +193,11 @@ conveyor loop is never open and a current-source input never floats.
 
 EN falling opens S1, S5, S6 and S7 to S10 at once and closes S3 and S4 at
 once. While EN is low, and for two cycles after reset ends, S2 is closed
-unless VM alone is selected. While EN is low, and from reset until a mode is
-registered, the mode pins alone decide the clamps: S11 and S12 close only
-with CM alone selected, and with neither or both pins set INP and INM are left
-at high impedance. These gates are driven from the mode pins and EN without
+unless VM alone is selected. While EN is low the mode pins alone decide the
+clamps: S11 and S12 close only with CM alone selected, and with neither or
+both pins set INP and INM are left at high impedance. From EN rising until a
+mode is registered, the clamps close with CM alone selected, or held when EN
+rose, and open once S1 is due to close. These gates are driven from the mode pins and EN without
 the clock, so every controller output is known at power-up before CLK runs.
 S2 closes only once an interlock beside the level shifters reads S1's gate
 line low, at 0.53 to 0.77 V over the corners, where S1 already passes under
@@ -204,9 +205,11 @@ line low, at 0.53 to 0.77 V over the corners, where S1 already passes under
 floats, because S1 and S2 are both open.
 
 The mode pins while EN is low must match the source on the pins. With a
-current source attached, CM alone must be held from before EN falls until the
-trim has registered it on the third rising clock edge after EN, because with neither or
-both pins set the clamps are open and the source drives the pin into a
+current source attached, CM alone must be selected from before EN falls until
+EN rises again; a latch keeps that choice from EN rising, so the clamps hold
+the pins until a mode is registered in the trim. With neither or both pins
+set while EN is low, or with CM selected and released again before it is
+registered, the clamps are open and the source drives the pin into a
 junction (row modes_curr_cm_en_low_pin, listed in
 [signoff/pending](signoff/pending) as this usage limit). With a voltage
 sensor attached, any setting but CM alone leaves the pins at high impedance,
