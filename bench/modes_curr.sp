@@ -54,5 +54,9 @@ save en done vddd inp inm vcm vsensecm#branch voutp#branch voutm#branch
 tran 20n 370u 0 100n
 
 .include bench/measure/modes_curr.inc
+
+* time points of the run, for the table of run times
+let time_points = length(time)
+print time_points
 .endc
 .end

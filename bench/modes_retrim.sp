@@ -58,5 +58,9 @@ save en done vddd inp inm vcm vsensecm#branch
 tran 20n 382u 0 100n
 
 .include bench/measure/modes_retrim.inc
+
+* time points of the run, for the table of run times
+let time_points = length(time)
+print time_points
 .endc
 .end

@@ -60,5 +60,9 @@ save xdut.ly_in xdut.ly_cm en done vddd vcm#branch vsensep#branch vsensem#branch
 tran 20n 535u 0 100n
 
 .include bench/measure/modes_volt.inc
+
+* time points of the run, for the table of run times
+let time_points = length(time)
+print time_points
 .endc
 .end

@@ -53,5 +53,9 @@ save en done d5 d4 d3 d2 d1 d0 outp outm vmid vdd vddd xdut.lp xdut.lm xdut.lstr
 tran 20n 230u 0 200n
 
 .include bench/measure/trim.inc
+
+* time points of the run, for the table of run times
+let time_points = length(time)
+print time_points
 .endc
 .end

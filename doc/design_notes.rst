@@ -524,3 +524,91 @@ against 301.31, 386.12 and 263.11 before (signoff sim of core_follow,
 extracted core, commits 9378c10 and a966d6d, 2026-12-25). Row follow still
 fails with the op-amp pair's gates swapped, by 1.8 to 2.4 V (fault
 pair_gates_swapped, 2026-12-25).
+
+Trim bench run time, the supply ramp and the strobe
+---------------------------------------------------
+
+Copies of run tt of bench trim (no mismatch, 2026-12-25, three to five runs
+sharing the machine) were made with one change at a time and ngspice's
+statistics read at the end of each. The first four are of commit 9378c10, the
+rest of commit 902de28 with the gated strobe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Accepted time points
+     - Newton iterations
+     - Device load time (s)
+   * - as landed: ramp, 50 ns steps
+     - 15,177
+     - 60,163
+     - 172
+   * - level shifters without their release stacks
+     - 14,462
+     - 56,467
+     - 135
+   * - strobe gated
+     - 12,319
+     - 44,952
+     - 132
+   * - gated, 200 ns steps, a breakpoint every 50 ns through the ramp
+     - 10,248
+     - 41,144
+     - 124
+   * - gated, supplies up, EN rising at 5 us, 200 ns steps
+     - 9,094
+     - 37,834
+     - 115
+   * - as above with xtrtol 3
+     - 6,728
+     - 29,104
+     -
+   * - as above with xtrtol 7
+     - 5,309
+     - 23,283
+     -
+
+Every copy gave the same trimmed offset within 0.1 uV and the same cycle
+count within 0.001 cycle. The breakpoints doubled the points in the ramp
+(1,555 against 775), because ngspice restarts with a short step after each
+one. Starting from an operating point with the supplies up removes the ramp
+and the reason for the 50 ns limit, and the run counts from EN as before. In
+the trim window, three quarters of the remaining points lie within 20 ns of a
+clock edge, where the strobe's level shifter, the code lines and the
+comparator's latch switch in 0.1 to 0.2 ns. The operating point takes dynamic
+gmin stepping and converges, and the comparator's decision latch, which has no
+preferred state with set and reset both low, is given a nodeset. All 21 runs
+of the trim bench at ss_cold with trtol 1 went through with the flat start
+(trimmed offset -0.772 to 0.737 mV, 0 strobe edges after DONE, signoff sim at
+commit b6cd2cc).
+
+Two of the three earlier failures with trtol 7 came where the new bench no
+longer goes: the time reversal in Icarus's shim at EN crossing its threshold
+in the supply ramp, and the time step too small at the clock edge at 140 us,
+after the comparator was switched off, where the ungated strobe's level
+shifter still toggled. The third, bench modes_volt at 400 us, came at a clock
+edge inside its second trim, where the strobe still switches.
+
+Pins-only clamps, first cut
+---------------------------
+
+The first cut of the rule that the mode pins alone decide the clamps while EN
+is low (commit 902de28) reset curr_last to 0 and let a raw term, CM alone on
+the pins, hold the clamps from reset until a mode was registered. The review
+of that cut (design review, W2 to W6) showed three faults in it. CM alone held
+through reset and released before the synchroniser registered it opened the
+clamps at once, for up to 19.5 us, because nothing kept the pins' state from
+EN rising. VM and then CM selected in PARK before any mode was registered
+closed S1 while the pins still held the clamps, for 5 us, because the raw
+term did not give way to S1. And the raw term fell on the edge on which the
+registered clamp term rose, 10 ps apart after routing. A latch now keeps CM
+alone from EN rising, the raw term gives way once S1 is due to close, and it
+lasts two cycles past the first registered mode. The 14 cases that the
+controller's bench gained for these fail on the controller of 902de28 and
+pass now.
+
+The first strobe gate, CLK or not cmp_en, held off a runt pulse at the rising
+edge on which cmp_en rises by 0.10 ns at the fast corner, a margin that no
+timing check covered. The gate now opens through a copy of cmp_en taken on
+the falling edge, so it needs no margin.
