@@ -1,4 +1,4 @@
-.subckt level_up in out outb vddd vdd vss
+.subckt level_up in out outb present vddd vdd vss
 
 * input inverter
 xinvn inb in vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ minimum length, light load
@@ -11,15 +11,9 @@ xpa a b vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $
 xpb b a vdd vdd sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak so the input side wins
 
 * release without vddd
-* A series pMOS stack feeds node a a few nA, and its last gate sits at vddd, so
-* the stack is nearly off while vddd is present and lifts a once it is gone.
-* The stack alone stops about three diode drops below vdd, so xfeed pulls b low
-* as soon as the skewed output stage reads a as high, and xpa then completes it.
-xr1 r1 r1 vdd vdd sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits the stack current
-xr2 r2 r2 r1 r1 sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits the stack current
-xr3 r3 r3 r2 r2 sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits the stack current
-xr4 a vddd r3 r3 sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, limits the stack current
-xfeed b outb vss vss sg13_hv_nmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ only has to beat xpb at low drive
+* present is low while vddd is absent, and xrelease then holds a at vdd, so out
+* is low and every gate it drives is open.
+xrelease a present vdd vdd sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ beats xna, whose gate falls with vddd
 
 * output buffers
 xon out a vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong against xop for a low trip point

@@ -1,4 +1,4 @@
-* pima_analog: core, 18 gates, two trim dacs, trim loads, comparator, bias, level shifters
+* pima_analog: core, 18 gates, two trim dacs, trim loads, comparator, bias, level shifters and their supply detector
 * control inputs are at vddd level from the controller, cmp is the decision back at vddd level
 
 .subckt pima_analog vdd vss vddd iref inp inm vcm vmid outp outm clk cmp
@@ -10,23 +10,27 @@ xcore ya xa xfba op om vmid ra yb xb xfbb om op vmid rb vbp vbpc iref vbnc vb34 
 xwop op vss cparasitic c=40f
 xwom om vss cparasitic c=40f
 
+* supply detector, releases every level shifter while vddd is absent
+xdetect vddd vddd_present vdd vss supply_detect
+xwpresent vddd_present vss cparasitic c=20f $ wire along the shifter row, estimated
+
 * level shifters up
-xlc clk lclk lclkb vddd vdd vss level_up
-xl5 d5 ld5 ln5 vddd vdd vss level_up
-xl4 d4 ld4 ln4 vddd vdd vss level_up
-xl3 d3 ld3 ln3 vddd vdd vss level_up
-xl2 d2 ld2 ln2 vddd vdd vss level_up
-xl1 d1 ld1 ln1 vddd vdd vss level_up
-xl0 d0 ld0 ln0 vddd vdd vss level_up
-xlen cmp_en lcmp_en lcmp_enb vddd vdd vss level_up
-xlhalf half_en lhalf lhalfb vddd vdd vss level_up
-xlyin y_in ly_in ly_inb vddd vdd vss level_up
-xlycm y_cm ly_cm_req ly_cm_reqb vddd vdd vss level_up
-xlxrx x_rx lx_rx lx_rxb vddd vdd vss level_up
-xlxin x_in lx_in lx_inb vddd vdd vss level_up
-xlout out_pin lout lout_b vddd vdd vss level_up
-xlload out_load lload lload_b vddd vdd vss level_up
-xlclamp clamp lclamp lclamp_b vddd vdd vss level_up
+xlc clk lclk lclkb vddd_present vddd vdd vss level_up
+xl5 d5 ld5 ln5 vddd_present vddd vdd vss level_up
+xl4 d4 ld4 ln4 vddd_present vddd vdd vss level_up
+xl3 d3 ld3 ln3 vddd_present vddd vdd vss level_up
+xl2 d2 ld2 ln2 vddd_present vddd vdd vss level_up
+xl1 d1 ld1 ln1 vddd_present vddd vdd vss level_up
+xl0 d0 ld0 ln0 vddd_present vddd vdd vss level_up
+xlen cmp_en lcmp_en lcmp_enb vddd_present vddd vdd vss level_up
+xlhalf half_en lhalf lhalfb vddd_present vddd vdd vss level_up
+xlyin y_in ly_in ly_inb vddd_present vddd vdd vss level_up
+xlycm y_cm ly_cm_req ly_cm_reqb vddd_present vddd vdd vss level_up
+xlxrx x_rx lx_rx lx_rxb vddd_present vddd vdd vss level_up
+xlxin x_in lx_in lx_inb vddd_present vddd vdd vss level_up
+xlout out_pin lout lout_b vddd_present vddd vdd vss level_up
+xlload out_load lload lload_b vddd_present vddd vdd vss level_up
+xlclamp clamp lclamp lclamp_b vddd_present vddd vdd vss level_up
 
 * s2 interlock
 * S2's gate line rises only once the detector reads S1's line low, at 0.53 to

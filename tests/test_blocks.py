@@ -15,12 +15,14 @@ def test_tgate(tmp_path, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_level_shifters(tmp_path, corner):
-    found = spice.run("tests/cases/level_check.sp", ["level_up", "level_down"], tmp_path, corner)
+    found = spice.run("tests/cases/level_check.sp", ["supply_detect", "level_up", "level_down"], tmp_path, corner)
     assert found["up_low_without_vddd"] < 0.05 and found["up_low_after_vddd"] < 0.05
     assert found["upb_high_without_vddd"] > 0.95 and found["upb_high_after_vddd"] > 0.95
     assert found["up_high"] > 0.95
     assert found["up_rise_ns"] < 1000 and found["up_fall_ns"] < 1000
     assert found["up_static_high_na"] < 20 and found["up_static_low_na"] < 20
+    assert found["up_release_us"] < 100
+    assert 0.4 < found["detect_rise_v"] < 0.9
     assert found["down_rise_ns"] < 1000 and found["down_fall_ns"] < 1000
 
 

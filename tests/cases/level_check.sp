@@ -13,16 +13,20 @@ rdrive drive in 1k
 vdown downdrive 0 pwl(0 0 100u 0 100.01u {vdd} 200u {vdd} 200.01u 0 300u 0 300.01u {vdd})
 rdown downdrive downin 1k
 
-xup in out outb vddd vdd vss level_up
+xdetect vddd present detect_vdd vss supply_detect
+vdetect vdd detect_vdd 0
+xup in out outb present vddd vdd vss level_up
 xdown downin downout vddd vdd vss level_down
 
-* four gate inverters on each output, a controller input on the down shifter
+* four gate inverters on each output, a controller input on the down shifter,
+* and the release line's wire across the shifter row
 cout out 0 30f
 coutb outb 0 30f
 cdown downout 0 10f
+cpresent present 0 20f
 
 .control
-save v(in) v(out) v(outb) v(downin) v(downout) v(vdd) v(vddd) i(vvdd) i(vvddd)
+save v(in) v(out) v(outb) v(present) v(downin) v(downout) v(vdd) v(vddd) i(vvdd) i(vvddd) i(vdetect)
 tran 10n 1.2m 0 50n
 let half = maximum(v(vdd))/2
 let halfd = maximum(v(vddd))/2
@@ -37,6 +41,11 @@ meas tran idd_high avg i(vvdd) from=150u to=190u
 meas tran iddd_high avg i(vvddd) from=150u to=190u
 meas tran idd_low avg i(vvdd) from=250u to=290u
 meas tran iddd_low avg i(vvddd) from=250u to=290u
+meas tran idetect_without_vddd avg i(vdetect) from=1.1m to=1.2m
+meas tran idetect_high avg i(vdetect) from=150u to=190u
+meas tran idetect_low avg i(vdetect) from=250u to=290u
+meas tran detect_rise_v find v(vddd) when v(present)=$&half td=40u rise=1
+meas tran detect_fall_v find v(vddd) when v(present)=$&half td=400u fall=1
 meas tran out_high find v(out) at=390u
 meas tran release_time when v(out)=$&half fall=2
 meas tran out_after_vddd find v(out) at=1.2m
@@ -55,6 +64,9 @@ let up_fall_ns = up_fall_time*1e9
 let up_static_high_na = -(idd_high+iddd_high)*1e9
 let up_static_low_na = -(idd_low+iddd_low)*1e9
 let up_release_us = release_time*1e6-400
+let detect_without_vddd_na = idetect_without_vddd*1e9
+let detect_static_high_na = idetect_high*1e9
+let detect_static_low_na = idetect_low*1e9
 let down_rise_ns = down_rise_time*1e9
 let down_fall_ns = down_fall_time*1e9
 print up_low_without_vddd
@@ -67,6 +79,11 @@ print up_fall_ns
 print up_static_high_na
 print up_static_low_na
 print up_release_us
+print detect_without_vddd_na
+print detect_static_high_na
+print detect_static_low_na
+print detect_rise_v
+print detect_fall_v
 print down_rise_ns
 print down_fall_ns
 .endc
