@@ -39,6 +39,14 @@ nA, so its inner nodes float for Newton's method. Every simulation now runs
 with rshunt=1e13, which puts 10 TOhm from each node to ground. At 3.6 V that is
 0.36 pA, against the 2.6 nA trim unit.
 
+The release stacks have since left the level shifters for one supply detector,
+whose own stack still carries nA (see the level shifter without VDDD below).
+A copy of the vm_dc deck without rshunt then converged in dynamic gmin stepping
+at tt, ss_cold and ff_hot with the same gm, where the same copy before the
+change still fell back to a transient operating point at tt (commit 7b04415
+against 9378c10, 2026-12-25). No other bench was run without rshunt, so every
+simulation keeps it.
+
 Power-up transients
 -------------------
 
@@ -71,12 +79,70 @@ Level shifter without VDDD
 --------------------------
 
 A plain cross-coupled level shifter keeps its last state when VDDD is removed,
-because both input devices are then off. A four-device pMOS stack now feeds
-node a a few nA, with its last gate on VDDD, so it conducts only once VDDD is
-gone. The stack alone stopped about three diode drops below VDD with node b
-still high, so an nMOS on b, gated by outb, and an output inverter with a low
-trip point complete the flip. Static current with VDDD present is at most
-4.3 nA (tests/cases/level_check.sp, ff_hot).
+because both input devices are then off. The first cut gave each level shifter
+its own release, a four-device pMOS stack that fed node a a few nA with its
+last gate on VDDD, and an nMOS on b. Those 80 devices and their nA nodes slowed
+every whole-amplifier run. One supply detector (ip/supply_detect.spice) now
+serves all sixteen. A three-device pMOS stack whose last gate sits on VDDD
+biases a pMOS mirror, which pulls a sense node up against a long nMOS gated by
+VDDD, and an inverter drives the present line at VDD level. While VDDD is
+absent the line is low, and a small pMOS in each level shifter holds node a at
+VDD, so out is low and every gate is open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip
+     - Trip, VDDD rising in 10 us
+     - Detector, VDDD present
+     - Detector, VDDD absent
+     - Release
+   * - tt
+     - 0.54 V
+     - 0.70 V
+     - 0.076 nA
+     - 10.1 nA
+     - 7.6 us
+   * - ss_cold
+     - 0.51 V
+     - 0.79 V
+     - 0.014 nA
+     - 0.23 nA
+     - 31.8 us
+   * - ff_hot
+     - 0.56 V
+     - 0.66 V
+     - 3.2 nA
+     - 38.5 nA
+     - 6.4 us
+
+The trip is the VDDD at which the line crosses VDD/2 in a DC sweep of a one-off
+deck. It is 0.47 to 0.56 V at the crossing corners of crossings/libpima.toml,
+and 0.47 to 0.62 V over ss, tt and ff devices at -40 and 85 C. The other
+columns come from tests/cases/level_check.sp (commit 7b04415, 2026-12-25).
+Release is the time from the start of the 10 us VDDD fall, with the input high,
+to out falling through VDD/2. It was 8.0, 23.3 and 8.0 us with the stacks, each
+of which drew 0.16 nA at tt and 4.2 nA at ff_hot with VDDD present and the
+input high (too little to read at ss_cold). A whole-amplifier deck now holds
+635 MOS devices in place of 692.
+
+Three trials failed. A stack that drained into the sense node, without the
+mirror, left sense 0.9 to 1.2 V below VDD with VDDD absent, so the inverter
+drew microamps. With the inverter's pMOS at 0.6 by 0.4 um, the detector drew up
+to 32 uA at ss_cold while sense lagged the 10 us VDD ramp of the test case. The
+long 0.3 by 2 um pMOS limits that to 1.3 uA. A third diode in the stack cut the
+current with VDDD present at ff_hot from 3.2 to 0.09 nA, but left about 5 pA to
+lift sense at ss_cold.
+
+Run side by side on a shared machine, bench trim at tt without mismatch took
+56,079 Newton iterations and 174 s of load time (220 s in all) against 60,163,
+208 s and 263 s before the change. The offset (-0.526 mV), cycles (14.5) and
+CMRR (104.26 dB) are unchanged, and the supply current is 37.040 uA against
+37.046. Bench startup at ss_cold took 102 s against 110 s and settles in 17.73
+us against 17.90. The level shifter outputs there now rise at 6.69 us of the
+ramp (VDDD at 0.72 V) in place of 7.29 us (0.79 V), so the parked gates close
+earlier (commit 7b04415 against 9378c10, 2026-12-25).
 
 Comparator hysteresis and start
 -------------------------------

@@ -13,6 +13,7 @@ rdrive drive in 1k
 vdown downdrive 0 pwl(0 0 100u 0 100.01u {vdd} 200u {vdd} 200.01u 0 300u 0 300.01u {vdd})
 rdown downdrive downin 1k
 
+* the detector on a source of its own, to read its share of the current
 xdetect vddd present detect_vdd vss supply_detect
 vdetect vdd detect_vdd 0
 xup in out outb present vddd vdd vss level_up

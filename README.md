@@ -319,6 +319,7 @@ stays open.
 | trim DAC | [ip/trim_dac.spice](ip/trim_dac.spice) |
 | comparator | [ip/comparator.spice](ip/comparator.spice) |
 | level shifters | [ip/level_up.spice](ip/level_up.spice), [ip/level_down.spice](ip/level_down.spice) |
+| supply detector, which releases the up level shifters without VDDD | [ip/supply_detect.spice](ip/supply_detect.spice) |
 | analog top | [ip/pima_analog.spice](ip/pima_analog.spice) |
 | controller | [rtl/pima_ctrl.sv](rtl/pima_ctrl.sv), cosimulated through [rtl/pima_ctrl_cosim.sv](rtl/pima_ctrl_cosim.sv) and [bench/controller.inc](bench/controller.inc) |
 | behavioural model | [model/pima.va](model/pima.va) (Verilog-A, OpenVAF), its parameters from the block decks in [model/](model/) through bench model, described in [doc/model.rst](doc/model.rst) |
