@@ -1,17 +1,28 @@
-* trim: trim by the controller from en rising, then offset, supply current and cmrr in volt
+* trim: start-up trim by the controller from power-up, then offset, supply current and cmrr in volt
 .include ip/core.spice
 .include ip/pima_analog.spice
 .include bench/controller.inc
 
-* supplies up, en low until 5 us
-* The run starts from an operating point with the controller in reset, as a
-* user enables the amplifier once both supplies are valid; row startup takes
-* the supply ramp. The ramp here cost a sixth of the time points and stopped
-* runs with a time step too small unless every step was held to 50 ns.
-vdd vdd 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies ramp together in 4 us, en rises at 5 us
+* The steps are held to 50 ns through the ramp by the breakpoints of vramp
+* alone, where the level shifters and the detector switch with vddd near 0.6 V,
+* so that the rest of the run may take 200 ns steps.
+vdd vdd 0 pwl(0 0 4u {vdd})
+vddd vddd 0 pwl(0 0 4u {vddd})
 evmid vmid 0 vdd 0 0.5
-vcm vcm 0 1.35
+vcm vcm 0 pwl(0 0 4u 1.35)
+vramp ramp 0 pwl(0n 0 50n 0 100n 0 150n 0 200n 0 250n 0 300n 0 350n 0 400n 0 450n 0
++ 500n 0 550n 0 600n 0 650n 0 700n 0 750n 0 800n 0 850n 0 900n 0 950n 0
++ 1000n 0 1050n 0 1100n 0 1150n 0 1200n 0 1250n 0 1300n 0 1350n 0 1400n 0 1450n 0
++ 1500n 0 1550n 0 1600n 0 1650n 0 1700n 0 1750n 0 1800n 0 1850n 0 1900n 0 1950n 0
++ 2000n 0 2050n 0 2100n 0 2150n 0 2200n 0 2250n 0 2300n 0 2350n 0 2400n 0 2450n 0
++ 2500n 0 2550n 0 2600n 0 2650n 0 2700n 0 2750n 0 2800n 0 2850n 0 2900n 0 2950n 0
++ 3000n 0 3050n 0 3100n 0 3150n 0 3200n 0 3250n 0 3300n 0 3350n 0 3400n 0 3450n 0
++ 3500n 0 3550n 0 3600n 0 3650n 0 3700n 0 3750n 0 3800n 0 3850n 0 3900n 0 3950n 0
++ 4000n 0 4050n 0 4100n 0 4150n 0 4200n 0 4250n 0 4300n 0 4350n 0 4400n 0 4450n 0
++ 4500n 0 4550n 0 4600n 0 4650n 0 4700n 0 4750n 0 4800n 0 4850n 0 4900n 0 4950n 0
++ 5000n 0)
+rramp ramp 0 1k
 iref 0 iref 1u
 rref iref 0 10meg
 
@@ -25,9 +36,9 @@ rvm svm vm 1k
 rcm scm cm 1k
 rclk sclk clk 1k
 
-* inputs through 1 kOhm: offset at 1.35 V, 10 mV step for gm, then 1.2 and 1.5 V
-vinp sinp 0 pwl(0 1.35 170u 1.35 170.01u 1.355 190u 1.355 191u 1.2 210u 1.2 211u 1.5)
-vinm sinm 0 pwl(0 1.35 170u 1.35 170.01u 1.345 190u 1.345 191u 1.2 210u 1.2 211u 1.5)
+* inputs through 1 kOhm, up with the supply: offset at 1.35 V, 10 mV step for gm, then 1.2 and 1.5 V
+vinp sinp 0 pwl(0 0 4u 1.35 170u 1.35 170.01u 1.355 190u 1.355 191u 1.2 210u 1.2 211u 1.5)
+vinm sinm 0 pwl(0 0 4u 1.35 170u 1.35 170.01u 1.345 190u 1.345 191u 1.2 210u 1.2 211u 1.5)
 rinp sinp inp 1k
 rinm sinm inm 1k
 
@@ -44,12 +55,13 @@ rlm outm vmid 100k
 clp outp vmid 10p
 clm outm vmid 10p
 
-* with set and reset both low the comparator's decision latch has no
-* preferred state at the operating point, so it starts low
-.nodeset v(xdut.xcmp.decision)=0
-
 .control
 save en done d5 d4 d3 d2 d1 d0 outp outm vmid vdd vddd xdut.lp xdut.lm xdut.lstrobe vdd#branch vddd#branch
+* XSPICE lowers trtol to 1; 7, ngspice's own default, cut the time points by
+* two fifths with the same offsets to 1 uV. It stopped runs where EN crossed
+* its threshold in a supply ramp and where the ungated strobe toggled after the
+* trim, and neither happens here.
+set xtrtol=7
 tran 20n 230u 0 200n
 
 .include bench/measure/trim.inc
