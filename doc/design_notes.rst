@@ -638,23 +638,32 @@ rest of commit 902de28 with the gated strobe.
 Every copy gave the same trimmed offset within 0.1 uV and the same cycle
 count within 0.001 cycle. The breakpoints doubled the points in the ramp
 (1,555 against 775), because ngspice restarts with a short step after each
-one. Starting from an operating point with the supplies up removes the ramp
-and the reason for the 50 ns limit, and the run counts from EN as before. In
-the trim window, three quarters of the remaining points lie within 20 ns of a
-clock edge, where the strobe's level shifter, the code lines and the
-comparator's latch switch in 0.1 to 0.2 ns. The operating point takes dynamic
-gmin stepping and converges, and the comparator's decision latch, which has no
-preferred state with set and reset both low, is given a nodeset. All 21 runs
-of the trim bench at ss_cold with trtol 1 went through with the flat start
-(trimmed offset -0.772 to 0.737 mV, 0 strobe edges after DONE, signoff sim at
-commit b6cd2cc).
+one. In the trim window, three quarters of the remaining points lie within
+20 ns of a clock edge, where the strobe's level shifter, the code lines and
+the comparator's latch switch in 0.1 to 0.2 ns.
 
-Two of the three earlier failures with trtol 7 came where the new bench no
-longer goes: the time reversal in Icarus's shim at EN crossing its threshold
-in the supply ramp, and the time step too small at the clock edge at 140 us,
+A start from an operating point with the supplies up and EN low (commit
+b6cd2cc) went through all 21 runs at ss_cold with trtol 1 and all 21 with
+trtol 7, with the same offsets to 1 uV. At ff_hot without mismatch it failed
+(signoff sim, trtol 7, commit b6cd2cc and again at 39b4325). In reset with VM
+alone selected, Y and the Z outputs have no DC path but rshunt, so the
+operating point is ill-posed. Gmin and source stepping failed, and ngspice's
+transient operating point ended in too many analog and event-driven
+alternations at the comparator's bridge, with no transient run at all. The
+bench now ramps the supplies from zero, where the operating point is trivial,
+in 4 us under a breakpoint source with a corner every 50 ns, and raises EN at
+5 us, after the supplies are valid, where it crossed the controller's
+threshold before. The remaining steps may take 200 ns. The runs at tt and
+ff_hot without mismatch took 5,656 and 5,649 time points and about 95 s each
+with two runs sharing the machine (signoff sim at commit 2e32f85), and the
+offset at tt was -0.52611 mV as in every run above.
+
+Trtol 7 failed before at EN crossing its threshold in the supply ramp (time
+reversal in Icarus's shim), at the clock edge at 140 us of the trim bench,
 after the comparator was switched off, where the ungated strobe's level
-shifter still toggled. The third, bench modes_volt at 400 us, came at a clock
-edge inside its second trim, where the strobe still switches.
+shifter still toggled, and at a clock edge inside the second trim of bench
+modes_volt at 400 us. The first two are gone from this bench. The mode
+benches keep trtol 1.
 
 Pins-only clamps, first cut
 ---------------------------
