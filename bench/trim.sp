@@ -57,7 +57,7 @@ clm outm vmid 10p
 
 .control
 save en done d5 d4 d3 d2 d1 d0 outp outm vmid vdd vddd xdut.lp xdut.lm xdut.lstrobe vdd#branch vddd#branch
-* XSPICE lowers trtol to 1; 7, ngspice's own default, cut the time points by
+* XSPICE lowers trtol to 1; 7, ngspice's own default, cuts the time points by
 * two fifths with the same offsets to 1 uV. It stopped runs where EN crossed
 * its threshold in a supply ramp and where the ungated strobe toggled after the
 * trim, and neither happens here.
