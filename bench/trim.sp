@@ -57,11 +57,6 @@ clm outm vmid 10p
 
 .control
 save en done d5 d4 d3 d2 d1 d0 outp outm vmid vdd vddd xdut.lp xdut.lm xdut.lstrobe vdd#branch vddd#branch
-* XSPICE lowers trtol to 1; 7, ngspice's own default, cuts the time points by
-* two fifths with the same offsets to 1 uV. It stopped runs where EN crossed
-* its threshold in a supply ramp and where the ungated strobe toggled after the
-* trim, and neither happens here.
-set xtrtol=7
 tran 20n 230u 0 200n
 
 .include bench/measure/trim.inc

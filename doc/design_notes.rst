@@ -662,8 +662,16 @@ Trtol 7 failed before at EN crossing its threshold in the supply ramp (time
 reversal in Icarus's shim), at the clock edge at 140 us of the trim bench,
 after the comparator was switched off, where the ungated strobe's level
 shifter still toggled, and at a clock edge inside the second trim of bench
-modes_volt at 400 us. The first two are gone from this bench. The mode
-benches keep trtol 1.
+modes_volt at 400 us. With the first two gone, the ramped bench took trtol 7
+(set xtrtol=7) and went through all 42 runs at ss_cold and ff_hot (signoff
+sim at commit 2e32f85). In the clean-clone CI run of commit b7ca66a, however,
+tt samples 18 and 19 stopped with a time step too small 14 ns after the clock
+edges at 130 us and 100 us, inside the trim, where the code lines and the
+strobe switch, as in modes_volt before. The other 59 runs went through, the
+trim runs took 13.5 minutes of the 25-minute CI run, and the whole run ended
+SIGNOFF FAIL on the two runs that gave no value. Copies of the two stopped
+runs with trtol 1 went through. The bench keeps trtol 1, which costs about
+three fifths more Newton iterations than 7.
 
 Pins-only clamps, first cut
 ---------------------------
