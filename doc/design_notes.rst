@@ -671,7 +671,10 @@ strobe switch, as in modes_volt before. The other 59 runs went through, the
 trim runs took 13.5 minutes of the 25-minute CI run, and the whole run ended
 SIGNOFF FAIL on the two runs that gave no value. Copies of the two stopped
 runs with trtol 1 went through. The bench keeps trtol 1, which costs about
-three fifths more Newton iterations than 7.
+three fifths more Newton iterations than 7. In the clean-clone CI run of
+commit 5437981 all 61 trim runs went through with 9,088 to 9,540 time points,
+about 3 minutes each with eight sharing the machine, and the whole run took
+32.8 minutes.
 
 Pins-only clamps, first cut
 ---------------------------

@@ -633,10 +633,12 @@ redesign, so no run of this landing covers them yet.
      - The controller gates the strobe (a copy of the clock held high while
        the comparator is off), so the strobe's level shifter moves only in
        TRIM.
-     - Row strobe_after_done, 0 edges from DONE to the end of the run (bench
-       trim, 21 runs at ss_cold, commit b6cd2cc, 2026-12-25). The logic fault
-       strobe_ungated (the bare clock as strobe) gives 4730 failures in the
-       controller's bench. Closed.
+     - Row strobe_after_done, 0 edges from DONE to the end of the run in all
+       60 mismatch runs (clean-clone CI run at commit 5437981, 2026-12-25).
+       With the gate removed (tests/faults/strobe_ungated.patch on a copy of
+       commit 880dca9, bench trim at tt) the row reads 16 edges, and the
+       logic fault strobe_ungated fails the controller's bench (4730
+       failures). Closed.
    * - R23
      - VM falling before EN in VOLT ties a 1.5 V sensor to VCM through the
        clamps for the whole of EN low, 603 pC from VCM and 533 pC from the
@@ -651,7 +653,8 @@ redesign, so no run of this landing covers them yet.
        pins with CM released floats, which the README and datasheet state as
        a usage limit.
      - Rows modes_volt_vm_en_low_vcm and _sensor met, 0.0122 and 0.0031 pC
-       (bench modes_volt, tt, commit 880dca9, 2026-12-25). The controller's
+       (bench modes_volt, tt, commit 880dca9, 2026-12-25, and the clean-clone
+       CI run at commit 5437981). The controller's
        bench runs T1, T4 and U4 as ordinary cases without a miss, and counts
        the floating current source as known misses of R23. Row
        modes_curr_cm_en_low_pin stays in signoff/pending as the usage limit.
@@ -662,7 +665,10 @@ redesign, so no run of this landing covers them yet.
      - The gated strobe; the trim bench started from an operating point with
        the supplies up and EN low, with 200 ns steps; one shared VDDD
        detector in place of sixteen release stacks in the level shifters.
-     - The closing note's table of the slowest runs and the clean-clone time.
+     - Clean-clone CI run at commit 5437981: 32.8 minutes, the trim runs
+       about 3 minutes each with eight sharing the machine (6 to 12 before).
+       Within the 45-minute bound, above the 30-minute aim (pending
+       ci_time).
    * - R25
      - The datasheet states neither the transconductance over process and
        temperature nor the trim step at ss, -40 C with typical passives.
@@ -743,3 +749,56 @@ with cmp_en high, 11 times a trim as with the bare clock, the MSB strobe 75 to
 85 us after EN, no edge after DONE, and one rise when EN falls with the clock
 low; no unknown output after reset; EN low for half and one cycle and the
 clock stopped in reset gave no fault.
+
+Review of the shared VDDD detector
+----------------------------------
+
+The shared VDDD detector that replaced the sixteen release stacks of the
+level shifters (commits 7b04415 and 54f6026) was read by a reviewer who had
+no part in it. The reviewer ran the detector with sixteen shifters in ngspice
+at tt, ss_cold, ff_hot and the sf and fs crossings: each supply order, ramps
+of 1 us to 1 ms, VDDD removed with the inputs high and falling in 10 us to
+10 ms, brown-outs, VDDD resting at a residual voltage, 20 mismatch draws of
+the detector at three corners, the whole amplifier's operating point with
+VDDD present and absent, and benches vm_dc and startup. With VDDD absent
+every shifter output stayed low, and every shifter came back to its input's
+state when VDDD returned. The trip under mismatch was 0.504 to 0.566 V over
+the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Finding
+     - Status
+   * - X1
+     - Minor. With VDDD resting between about 0.35 V and the trip and the
+       inputs high, xrelease holds node a against xna, whose gate is still at
+       0.4 to 0.55 V: 4.4 uA a high shifter at ff_hot, 35 uA with eight high
+       at 0.50 V, against 0.23 uA for all eight with the old stacks. Outputs
+       stay low.
+     - Open, listed in signoff/pending. A weaker xrelease trades this
+       current against the release in the same window.
+   * - X2
+     - Minor. At ss_cold with VDDD falling to a residual 0.2 to 0.45 V, the
+       gates open only after 111 to 719 us, on the sense node's 0.23 nA,
+       against 38 to 163 us before (and never at 0.45 V before). The test's
+       release time sees VDDD at 0 V only.
+     - Open, listed in signoff/pending.
+   * - X3
+     - Note. The whole amplifier's operating point with VDDD at 0 falls back
+       to a transient operating point at ff_hot and fs_hot, with the right
+       result; the old design failed outright there. No bench runs the whole
+       amplifier with VDDD absent.
+     - Recorded.
+   * - X4
+     - Note. In a brown-out to 0.5 to 0.7 V at ss_cold with the detector
+       still reading VDDD present, an input that falls is not followed, as
+       with the old design.
+     - Below the 1.08 V minimum of VDDD; recorded.
+   * - X5
+     - Note. Sixteen shifters and the detector draw 10.2 nA at tt and 40.9 nA
+       at ff_hot with VDDD absent, against 0.24 and 2.5 nA before, and 0.23
+       and 6.7 nA with VDDD present, against 1.55 and 35.7 nA.
+     - Recorded.

@@ -34,36 +34,38 @@ layout.
 ## Results
 
 Not signed off. The tables below are signoff's spec/table.md of the two
-configurations from one run of `.ci/run` on a clean clone of commit 50abf54
-(2026-12-25, empty HOME, 92 minutes), copied as printed. signoff/core.toml
+configurations from one run of `.ci/run` on a clean clone of commit 5437981
+(2026-12-25, empty HOME, 32.8 minutes), copied as printed. signoff/core.toml
 ended SIGNOFF PASS, with DRC, LVS and extraction of the core passed. The run of
 signoff/libpima.toml ended SIGNOFF OPEN: every row was met but
-modes_volt_vm_en_low_vcm and modes_volt_vm_en_low_sensor, which are listed in
+modes_curr_cm_en_low_pin, the usage limit of a current source left on the
+pins with CM released while EN is low, which is listed in
 [signoff/pending](signoff/pending), and the stretch row noise, which gates
-nothing. The faults check caught all three of its planted faults (362 s), and
+nothing. The faults check caught all four of its planted faults (137 s), and
 that of signoff/core.toml its one.
 
 Every bench that includes the core simulated the core's capacitance
-extraction, with the bias, gates, trim DACs, comparator and level shifters on
-their schematics. The Status column says "on the schematic" for every row,
-because a configuration of kind models does not tell an extracted block from a
-schematic one. Row model_gm compares the Verilog-A model with the
-transistors, and the logic rows come from the controller's own testbench,
-reset test and flow (see "Controller verification"). Where names the corner, or corner and mismatch sample, of the
-worst figure, and Least and Greatest span the runs of the row: tt, ss_cold and
-ff_hot, with 20 mismatch samples at each for the offset, cycle and CMRR rows of
-the trim, or tt alone where the row says so in signoff/libpima.toml.
+extraction, with the bias, gates, trim DACs, comparator, supply detector and
+level shifters on their schematics. The Status column says "on the schematic"
+for every row, because a configuration of kind models does not tell an
+extracted block from a schematic one. Row model_gm compares the Verilog-A
+model with the transistors, and the logic rows come from the controller's own
+testbench, reset test and flow (see "Controller verification"). Where names
+the corner, or corner and mismatch sample, of the worst figure, and Least and
+Greatest span the runs of the row: tt, ss_cold and ff_hot, with 20 mismatch
+samples at each for the offset, cycle, CMRR and strobe rows of the trim, or tt
+alone where the row says so in signoff/libpima.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | voltage-mode transconductance, 2/R_X with R_X = 400 kOhm | at least 4.85, at most 5.15 | 5.0083 | uA/V | tt | 5.0083 | 5.0083 | met on the schematic |
 | voltage-mode transconductance against 2/R_X, with R_X simulated at the same corner | at least -3, at most 3 | 0.689 | % | ss_cold | -0.18082 | 0.689 | met on the schematic |
-| VDD and VDDD current plus the reference current, voltage mode after trim, from a transient | at most 60 | 37.046 | uA | tt | 37.046 | 37.046 | met on the schematic |
-| voltage-mode input offset after start-up trim, extracted core | at least -4, at most 4 | -0.77161 | mV | ss_cold sample 9 | -0.77161 | 0.73659 | met on the schematic |
-| offset_trimmed_stretch | at least -1.5, at most 1.5 | -0.77161 | mV | ss_cold sample 9 | -0.77161 | 0.73659 | met on the schematic (stretch) |
-| voltage-mode input offset before trim, reported only | no limit | 16.573 | mV | tt sample 1 | -22.054 | 33.258 | measured on the schematic (stretch) |
-| clock cycles from enable to trim done, transistors with logic | at most 16 | 14.501 | cycles | ss_cold sample 1 | 14.501 | 14.501 | met on the schematic |
-| voltage-mode DC CMRR after trim over 1.2 to 1.5 V, worst mismatch sample | at least 46 | 73.81 | dB | tt sample 8 | 73.81 | 108.81 | met on the schematic |
+| VDD and VDDD current plus the reference current, voltage mode after trim, from a transient | at most 60 | 37.005 | uA | tt | 37.005 | 37.005 | met on the schematic |
+| voltage-mode input offset after start-up trim, extracted core | at least -4, at most 4 | 0.83946 | mV | ss_cold sample 6 | -0.76171 | 0.83946 | met on the schematic |
+| offset_trimmed_stretch | at least -1.5, at most 1.5 | 0.83946 | mV | ss_cold sample 6 | -0.76171 | 0.83946 | met on the schematic (stretch) |
+| voltage-mode input offset before trim, reported only | no limit | 16.593 | mV | tt sample 1 | -21.379 | 33.296 | measured on the schematic (stretch) |
+| clock cycles from enable to trim done, transistors with logic | at most 16 | 14.501 | cycles | tt sample 19 | 14.501 | 14.501 | met on the schematic |
+| voltage-mode DC CMRR after trim over 1.2 to 1.5 V, worst mismatch sample | at least 46 | 73.752 | dB | tt sample 8 | 73.752 | 103.36 | met on the schematic |
 | voltage-mode -3 dB bandwidth into 100 kOhm and 10 pF, extracted core | at least 50 | 239.76 | kHz | ff_hot | 239.76 | 798.76 | met on the schematic |
 | THD at 10 kHz and 0.5 V peak differential | at most -40 | -59.464 | dB | ss_cold | -62.496 | -59.464 | met on the schematic |
 | current-mode gain, outputs held at mid-supply | at least -2.04, at most -1.96 | -2.0071 | A/A | tt | -2.0071 | -2.0039 | met on the schematic |
@@ -72,45 +74,46 @@ the trim, or tt alone where the row says so in signoff/libpima.toml.
 | input-referred shift from code 0 to code 63, the +-32 mV of 64 one-millivolt codes about mid-rise | at least 63 | 66.221 | mV | tt | 66.221 | 66.221 | met on the schematic |
 | largest input-referred step between adjacent codes | at most 1.1 | 1.0511 | mV | tt | 1.0511 | 1.0511 | met on the schematic |
 | conveyor loop phase margin, both conveyors, both modes, in the whole amplifier | at least 45 | 74.952 | deg | ff_hot | 74.952 | 103.81 | met on the schematic |
-| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 17.9 | us | ss_cold | 10.446 | 17.9 | met on the schematic |
+| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 17.73 | us | ss_cold | 10.446 | 17.73 | met on the schematic |
 | Verilog-A voltage-mode transconductance against the transistors at the same corner | at least -2, at most 2 | 0.28947 | % | ss_cold | 0.17965 | 0.28947 | met on the schematic |
 | self-checking bench of the trim and mode logic around its model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2998.9 | ns | tt | 2998.9 | 2998.9 | met |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1142 | ns | tt | 0.1142 | 0.1142 | met |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1145 | ns | tt | 0.1145 | 0.1145 | met |
 | router DRC, antenna and unrouted nets after the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | voltage-mode transconductance from a 10 kHz, 0.5 V peak signal after the start-up trim, transistors with logic | at least 4.85, at most 5.15 | 5.0145 | uA/V | tt | 5.0145 | 5.0145 | met on the schematic |
 | current-mode gain from a 10 kHz, 0.5 uA peak signal after a power-up with the clock held, transistors with logic | at least -2.04, at most -1.96 | -2.0151 | A/A | tt | -2.0151 | -2.0151 | met on the schematic |
-| charge that VCM delivers from TRIM to VOLT at the end of the start-up trim, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0039257 | pC | tt | 0.0039257 | 0.0039257 | met on the schematic |
-| larger charge that either sensor pin delivers from TRIM to VOLT at the end of the start-up trim | at most 0.1 | 0.016146 | pC | tt | 0.016146 | 0.016146 | met on the schematic |
-| charge that VCM delivers from VOLT to PARK by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.014041 | pC | tt | 0.014041 | 0.014041 | met on the schematic |
-| larger charge that either sensor pin delivers from VOLT to PARK by the mode pins | at most 0.1 | 0.0059046 | pC | tt | 0.0059046 | 0.0059046 | met on the schematic |
-| charge that VCM delivers from PARK back to VOLT by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0039813 | pC | tt | 0.0039813 | 0.0039813 | met on the schematic |
-| larger charge that either sensor pin delivers from PARK back to VOLT by the mode pins | at most 0.1 | 0.028221 | pC | tt | 0.028221 | 0.028221 | met on the schematic |
-| charge that VCM delivers when EN falls in VOLT, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 6.1379e-07 | pC | tt | 6.1379e-07 | 6.1379e-07 | met on the schematic |
-| larger charge that either sensor pin delivers when EN falls in VOLT | at most 0.1 | 0.0045667 | pC | tt | 0.0045667 | 0.0045667 | met on the schematic |
-| charge that VCM delivers when VM falls in VOLT and EN falls half a clock cycle later, before the synchroniser takes VM, so that S1 opens and S2 closes on one event | at most 0.1 | 603.38 | pC | tt | 603.38 | 603.38 | missed on the schematic |
-| larger charge that either sensor pin delivers when VM falls in VOLT and EN falls half a clock cycle later | at most 0.1 | 532.82 | pC | tt | 532.82 | 532.82 | missed on the schematic |
+| charge that VCM delivers from TRIM to VOLT at the end of the start-up trim, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0039898 | pC | tt | 0.0039898 | 0.0039898 | met on the schematic |
+| larger charge that either sensor pin delivers from TRIM to VOLT at the end of the start-up trim | at most 0.1 | 0.016147 | pC | tt | 0.016147 | 0.016147 | met on the schematic |
+| charge that VCM delivers from VOLT to PARK by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.014064 | pC | tt | 0.014064 | 0.014064 | met on the schematic |
+| larger charge that either sensor pin delivers from VOLT to PARK by the mode pins | at most 0.1 | 0.0059042 | pC | tt | 0.0059042 | 0.0059042 | met on the schematic |
+| charge that VCM delivers from PARK back to VOLT by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0039767 | pC | tt | 0.0039767 | 0.0039767 | met on the schematic |
+| larger charge that either sensor pin delivers from PARK back to VOLT by the mode pins | at most 0.1 | 0.028402 | pC | tt | 0.028402 | 0.028402 | met on the schematic |
+| charge that VCM delivers when EN falls in VOLT, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 6.3563e-07 | pC | tt | 6.3563e-07 | 6.3563e-07 | met on the schematic |
+| larger charge that either sensor pin delivers when EN falls in VOLT | at most 0.1 | 0.0045675 | pC | tt | 0.0045675 | 0.0045675 | met on the schematic |
+| charge that VCM delivers when VM falls in VOLT and EN falls half a clock cycle later, before the synchroniser takes VM, so that S1 opens and S2 closes on one event | at most 0.1 | 0.01227 | pC | tt | 0.01227 | 0.01227 | met on the schematic |
+| larger charge that either sensor pin delivers when VM falls in VOLT and EN falls half a clock cycle later | at most 0.1 | 0.0030541 | pC | tt | 0.0030541 | 0.0030541 | met on the schematic |
 | time from S1's level shifter output falling through 0.5 V to S2's gate line rising through it, when VM falls in VOLT and EN falls half a clock cycle later | at least 0 | 3.2 | ns | tt | 3.2 | 3.2 | met on the schematic |
-| charge that VCM delivers when EN rises again after EN low in VOLT, until the parked set closes, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.012036 | pC | tt | 0.012036 | 0.012036 | met on the schematic |
+| charge that VCM delivers when EN rises again after EN low in VOLT, until the parked set closes, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.012116 | pC | tt | 0.012116 | 0.012116 | met on the schematic |
 | larger charge that either sensor pin delivers when EN rises again after EN low in VOLT, until the parked set closes | at most 0.1 | 0.0079298 | pC | tt | 0.0079298 | 0.0079298 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from TRIM to VOLT, S2 opening and S1 closing | at least 2500 | 4998 | ns | tt | 4998 | 4998 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from VOLT to PARK by the mode pins, S1 opening and S2 closing | at least 2500 | 4998.2 | ns | tt | 4998.2 | 4998.2 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from PARK back to VOLT, S2 opening and S1 closing | at least 2500 | 4998.1 | ns | tt | 4998.1 | 4998.1 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from EN falling in VOLT, S1 opening, to S2 closing after EN rises again | at least 2500 | 37498 | ns | tt | 37498 | 37498 | met on the schematic |
-| charge that VCM delivers from TRIM to CURR at the end of the start-up trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0026256 | pC | tt | 0.0026256 | 0.0026256 | met on the schematic |
-| charge that VCM delivers from CURR to PARK by the mode pins (CM falls, VM stays low), a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.73147 | pC | tt | 0.73147 | 0.73147 | met on the schematic |
-| charge that VCM delivers from PARK back to CURR by the mode pins, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0015632 | pC | tt | 0.0015632 | 0.0015632 | met on the schematic |
-| charge that VCM delivers when EN falls in CURR with CM held, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.00077841 | pC | tt | 0.00077841 | 0.00077841 | met on the schematic |
-| charge that VCM delivers when EN rises again with CM held, through reset and the first steps of the trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.00014014 | pC | tt | 0.00014014 | 0.00014014 | met on the schematic |
-| charge that VCM delivers from TRIM to CURR at the end of the retrim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 3.9881e-06 | pC | tt | 3.9881e-06 | 3.9881e-06 | met on the schematic |
-| largest input pin excursion from VCM from the end of the supply ramp, with CM selected and the clock held for five cycles, through the trim into CURR | at most 50 | 10.637 | mV | tt | 10.637 | 10.637 | met on the schematic |
-| largest input pin excursion from VCM from CURR to PARK by the mode pins | at most 50 | 2.0415 | mV | tt | 2.0415 | 2.0415 | met on the schematic |
-| largest input pin excursion from VCM from PARK back to CURR by the mode pins | at most 50 | 12.528 | mV | tt | 12.528 | 12.528 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from TRIM to VOLT, S2 opening and S1 closing | at least 2500 | 5002 | ns | tt | 5002 | 5002 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from VOLT to PARK by the mode pins, S1 opening and S2 closing | at least 2500 | 4994.8 | ns | tt | 4994.8 | 4994.8 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from PARK back to VOLT, S2 opening and S1 closing | at least 2500 | 4996.9 | ns | tt | 4996.9 | 4996.9 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from EN falling in VOLT, S1 opening, to S2 closing after EN rises again | at least 2500 | 37495 | ns | tt | 37495 | 37495 | met on the schematic |
+| charge that VCM delivers from TRIM to CURR at the end of the start-up trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0028106 | pC | tt | 0.0028106 | 0.0028106 | met on the schematic |
+| charge that VCM delivers from CURR to PARK by the mode pins (CM falls, VM stays low), a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.73089 | pC | tt | 0.73089 | 0.73089 | met on the schematic |
+| charge that VCM delivers from PARK back to CURR by the mode pins, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0019059 | pC | tt | 0.0019059 | 0.0019059 | met on the schematic |
+| charge that VCM delivers when EN falls in CURR with CM held, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0011206 | pC | tt | 0.0011206 | 0.0011206 | met on the schematic |
+| charge that VCM delivers when EN rises again with CM held, through reset and the first steps of the trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.00026312 | pC | tt | 0.00026312 | 0.00026312 | met on the schematic |
+| charge that VCM delivers from TRIM to CURR at the end of the retrim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 2.3278e-06 | pC | tt | 2.3278e-06 | 2.3278e-06 | met on the schematic |
+| largest input pin excursion from VCM from the end of the supply ramp, with CM selected and the clock held for five cycles, through the trim into CURR | at most 50 | 10.658 | mV | tt | 10.658 | 10.658 | met on the schematic |
+| largest input pin excursion from VCM from CURR to PARK by the mode pins | at most 50 | 2.0416 | mV | tt | 2.0416 | 2.0416 | met on the schematic |
+| largest input pin excursion from VCM from PARK back to CURR by the mode pins | at most 50 | 12.552 | mV | tt | 12.552 | 12.552 | met on the schematic |
 | largest input pin excursion from VCM from EN falling in CURR through the retrim back into CURR | at most 50 | 1.1923 | mV | tt | 1.1923 | 1.1923 | met on the schematic |
-| charge that VCM delivers when CM falls in CURR and EN falls half a clock cycle later, before the synchroniser takes CM, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.00094119 | pC | tt | 0.00094119 | 0.00094119 | met on the schematic |
-| largest input pin excursion from VCM from CM falling in CURR, through EN falling half a cycle later, and 20 us of EN low with neither mode pin set | at most 50 | 1.818 | mV | tt | 1.818 | 1.818 | met on the schematic |
+| charge that VCM delivers when CM falls in CURR and EN falls half a clock cycle later, before the synchroniser takes CM, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 6.4872e-06 | pC | tt | 6.4872e-06 | 6.4872e-06 | met on the schematic |
+| largest input pin excursion from VCM from CM falling in CURR, through EN falling half a cycle later, and 20 us of EN low with neither mode pin set | at most 50 | 2455.1 | mV | tt | 2455.1 | 2455.1 | missed on the schematic |
 | clock cycles from the second enable to trim done, in current mode | at most 16 | 14.251 | cycles | tt | 14.251 | 14.251 | met on the schematic |
+| comparator strobe edges on the 3.3 V side, at the level shifter's output, from DONE to the end of the trim run | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | THD at 10 kHz and 0.5 V peak differential about 1.2 V common mode | at most -40 | -58.692 | dB | ss_cold vic=1.2 | -61.4 | -58.692 | met on the schematic |
 | THD at 10 kHz and 0.5 V peak differential about 1.5 V common mode | at most -40 | -61.194 | dB | ss_cold vic=1.5 | -63.378 | -61.194 | met on the schematic |
 
@@ -119,14 +122,7 @@ The core alone (signoff/core.toml, DRC, LVS and extraction passed, core area
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest X_FB to Y error of either conveyor, X loaded by R_X, Y at 1.35 V and 0.3 V either way differential; 1 mV is one trim step at the input and 0.17% of transconductance over that span | at most 1000 | 386.12 | uV | ss_cold | 263.11 | 386.12 | met |
-
-The ss_cold figure is the one that the bench gave from ngspice's transient
-operating point, which had not settled (reproduced at commit 9378c10). With
-the bench's operating point converged, row follow reads 315.56 uV at ss_cold,
-and 301.31 and 263.11 uV at tt and ff_hot as before (`signoff sim
-signoff/core.toml core_follow`, commit a966d6d, 2026-12-25, see the design
-notes).
+| largest X_FB to Y error of either conveyor, X loaded by R_X, Y at 1.35 V and 0.3 V either way differential; 1 mV is one trim step at the input and 0.17% of transconductance over that span | at most 1000 | 315.56 | uV | ss_cold | 263.11 | 315.56 | met |
 
 The crossings of the specification's ranges are in
 [doc/crossings.rst](doc/crossings.rst). The transconductance is 2/R_X and
