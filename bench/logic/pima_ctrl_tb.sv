@@ -406,6 +406,21 @@ module pima_ctrl_tb;
         expect_state(state, word);
     endtask
 
+    // PARK after a trim with neither pin or both, then VM alone for a given
+    // number of half cycles, then CM alone, which must end in CURR
+    task automatic vm_then_cm_in_park(input string name, input logic both, input real nulling_offset,
+                                      input int delay);
+        begin_case(name);
+        setup(both, both, NONE);
+        trim_into(both, both, nulling_offset);
+        after_edge(7_500.0);
+        pins(1, 0);
+        #(HALF * delay);
+        pins(0, 1);
+        cycles(6);
+        expect_state("CURR", WORD_CURR);
+    endtask
+
     task automatic stop_clock;
         @(negedge clk);
         clock_on = 1'b0;
@@ -775,26 +790,10 @@ module pima_ctrl_tb;
         // VM, then CM, selected in PARK before any mode is registered, from
         // neither pin and from both (W3), nothing on the pins
         for (int delay = 4; delay <= 7; delay++) begin
-            begin_case($sformatf("VM for %0d half cycles, then CM, in PARK after a trim with neither pin", delay));
-            setup(0, 0, NONE);
-            trim_into(0, 0, 12.7);
-            after_edge(7_500.0);
-            pins(1, 0);
-            #(HALF * delay);
-            pins(0, 1);
-            cycles(6);
-            expect_state("CURR", WORD_CURR);
-
-            begin_case($sformatf("CM falling, then CM alone %0d half cycles later, in PARK after a trim with both pins",
-                                 delay));
-            setup(1, 1, NONE);
-            trim_into(1, 1, 51.3);
-            after_edge(7_500.0);
-            pins(1, 0);
-            #(HALF * delay);
-            pins(0, 1);
-            cycles(6);
-            expect_state("CURR", WORD_CURR);
+            vm_then_cm_in_park($sformatf("VM for %0d half cycles, then CM, in PARK after a trim with neither pin",
+                                         delay), 0, 12.7, delay);
+            vm_then_cm_in_park($sformatf("CM falling, then CM alone %0d half cycles later, in PARK after a trim with both pins",
+                                         delay), 1, 51.3, delay);
         end
 
         // a current source attached as CM rises in PARK, with no mode
