@@ -203,7 +203,7 @@ corner.
 The mode pins while EN is low must match the source on the inputs. With a
 current source attached, CM alone must be selected from before EN falls
 until EN rises again, and the clamps then hold the inputs until a mode is
-registered in the trim. With neither or both pins set while EN is low, or
+registered in the trim, unless VM is selected first. With neither or both pins set while EN is low, or
 with CM selected and released again before it is registered, the clamps are
 open, and a current source then
 drives its pin into a junction within microseconds; the project lists this

@@ -694,6 +694,17 @@ lasts two cycles past the first registered mode. The 14 cases that the
 controller's bench gained for these fail on the controller of 902de28 and
 pass now.
 
+The second cut was reviewed in turn (design review, Y1 to Y5). The latch
+held the clamps after EN rose even when VM alone or both pins followed
+before the first clock edge, so that CM was never registered: a voltage
+sensor stayed tied to VCM for up to 47 us, and with both pins until EN fell.
+The latch's term now also needs VM low. The pins' term still fell on the
+rising edge on which the registered clamp term rose when VOLT was the first
+mode registered and CM followed, so its last stage is now taken on the
+falling edge. Eight cases in the controller's bench select VM alone or both
+pins with a voltage sensor before the first edge after EN; they fail on the
+controller of 509f5ad (20 failures) and pass now.
+
 The first strobe gate, CLK or not cmp_en, held off a runt pulse at the rising
 edge on which cmp_en rises by 0.10 ns at the fast corner, a margin that no
 timing check covered. The gate now opens through a copy of cmp_en taken on

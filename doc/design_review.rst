@@ -802,3 +802,56 @@ the three corners.
        at ff_hot with VDDD absent, against 0.24 and 2.5 nA before, and 0.23
        and 6.7 nA with VDDD present, against 1.55 and 35.7 nA.
      - Recorded.
+
+Review of the fixes to the pins-only clamps
+-------------------------------------------
+
+The fixes of W2 to W5 (commits 880dca9 to 509f5ad: the latch of CM alone at
+EN rising, the mask by S1's target, the two-cycle stretch of the pins' term
+and the strobe gate through a falling-edge copy of cmp_en) were read by a
+third reviewer who had no part in them. The reviewer ran the controller of
+509f5ad beside that of 902de28 in Icarus on a scratch testbench, 1,122 cases
+(CM through reset then VM alone, both pins or release at every half cycle to
+150 us, neither pin then CM, VM then CM 1 to 8 half cycles apart, EN low
+pulses, EN falling at 120 phases, the clock stopped), and the project's
+bench. No ngspice, synthesis or gate-level run was made. S1 and the clamps
+were never closed together, and the strobe fell only with the clock low and
+cmp_en high, 11 times a trim, with no edge after DONE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Finding
+     - Status
+   * - Y1
+     - Minor. CM alone through reset, then VM alone 0.1 us after EN: the latch
+       keeps the clamps on the pins until the pins' term ends, 47.4 us, on
+       what is now a voltage sensor.
+     - The latch's term now also needs VM low. Four cases in the
+       controller's bench (failing on 509f5ad, passing now).
+   * - Y2
+     - Minor. CM alone through reset, then both pins before the first edge
+       after EN: no mode is ever registered, and the clamps stay closed until
+       EN falls.
+     - As Y1. Four cases in the controller's bench.
+   * - Y3
+     - Minor. Neither pin through reset, VM alone 0.1 us after EN and CM
+       alone 20 us later: VOLT is the first mode registered, and on E5 the
+       pins' term falls as the registered clamp term rises, with nothing held
+       across (72 of 432 sweep cases).
+     - The last stage of the pins' term is taken on the falling edge, so it
+       never falls on a rising edge. A zero-time race is not visible to the
+       RTL bench; worked through the RTL and not simulated at gate level.
+   * - Y4
+     - Note, older than the change. A one-cycle CURR at the end of the trim
+       (both pins 120 us after EN, CM alone before) hands the clamp from
+       clamp_hold to the registered target on one edge, while S5 and S6 still
+       hold the pin.
+     - Open, with S7 (a gate-level run).
+   * - Y5
+     - Note, older than the change. EN falling shortly after a strobe's
+       falling edge in TRIM leaves a strobe low pulse of 0.5 ns to 2 us on the
+       3.3 V side, which only resets the comparator's latch.
+     - Open, with S7.

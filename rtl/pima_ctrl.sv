@@ -200,25 +200,32 @@ module pima_ctrl (
         end
 
     // a mode registered since reset
-    // The pins keep deciding the clamps for two cycles after the first mode
-    // is registered, so the registered terms lead by a whole cycle instead of
-    // racing them on one edge.
-    logic mode_valid, mode_settled, mode_seen;
+    // The pins keep deciding the clamps for two and a half cycles after the
+    // first mode is registered. The last stage is taken on the falling edge,
+    // so the pins' term never falls on a rising edge that moves a registered
+    // clamp term.
+    logic mode_valid, mode_settled, mode_late, mode_seen;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             mode_valid   <= 1'b0;
             mode_settled <= 1'b0;
-            mode_seen    <= 1'b0;
+            mode_late    <= 1'b0;
         end else begin
             mode_valid   <= mode_valid || mode != PARK;
             mode_settled <= mode_valid;
-            mode_seen    <= mode_settled;
+            mode_late    <= mode_settled;
         end
+
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n)
+            mode_seen <= 1'b0;
+        else
+            mode_seen <= mode_late;
 
     // CM alone at the end of reset, held from EN rising
     // A current source held on CM through reset keeps its clamps if CM is
-    // released before the synchroniser registers it.
+    // released before the synchroniser registers it, unless VM is selected.
     logic reset_curr;
 
     always_latch
@@ -229,8 +236,9 @@ module pima_ctrl (
     // While EN is low, and for two cycles after reset ends, S2 is closed
     // unless VM alone is selected. While EN is low the clamps close only with
     // CM alone, so a voltage sensor is never tied to VCM while the amplifier is
-    // disabled, and until a mode is registered they close with CM alone or
-    // with CM alone held at EN rising. Once S1 is due to close they open.
+    // disabled, and until a mode is registered they close with CM alone, or
+    // with CM alone held at EN rising and VM not set since. Once S1 is due to
+    // close they open.
     // S1 opens at once, and the interlock in the level shifters holds S2 open
     // until S1's gate is off. The raw EN term sets these gates before the
     // registered terms clear when EN falls, and the step term keeps them until
@@ -242,7 +250,7 @@ module pima_ctrl (
 
     assign pins_hold   = !en || step[3:1] == 3'd0;
     assign pins_to_vcm = pins_hold && !(vm && !cm);
-    assign pins_clamp  = (!en || !mode_seen && !target_rise[Y_IN]) && (cm && !vm || reset_curr);
+    assign pins_clamp  = (!en || !mode_seen && !target_rise[Y_IN]) && (cm || reset_curr) && !vm;
 
     // break before make: open on a rising edge, close on the next falling edge
     assign sw_y_in = target_rise[Y_IN] && target_fall[Y_IN];

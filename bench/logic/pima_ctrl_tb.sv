@@ -444,6 +444,9 @@ module pima_ctrl_tb;
         started = 1'b1;
     end
 
+    // points after EN, which rises 2.5 us after a clock edge, before the next edge
+    real releases [4] = '{100.0, 2_500.0, 5_100.0, 7_400.0};
+
     localparam int PHASES = 8;
     real phases [PHASES] = '{500.0, 1_800.0, 3_100.0, 4_400.0, 5_700.0, 7_000.0, 8_300.0, 9_600.0};
 
@@ -786,6 +789,30 @@ module pima_ctrl_tb;
             cycles(3);
             expect_state("PARK, clamped", WORD_PARK_CLAMPED);
         end
+
+        // CM alone through reset, then VM alone or both pins with a voltage
+        // sensor before the first rising edge after EN, so CM is never
+        // registered (Y1, Y2)
+        for (int point = 0; point < 4; point++)
+            for (int both = 0; both < 2; both++) begin
+                if (both)
+                    begin_case($sformatf("CM alone through reset, then both pins %0.1f us after EN, voltage sensor",
+                                         releases[point] / 1000.0));
+                else
+                    begin_case($sformatf("CM alone through reset, then VM alone %0.1f us after EN, voltage sensor",
+                                         releases[point] / 1000.0));
+                setup(0, 1, NONE);
+                offset = 29.6;
+                after_edge(2_500.0);
+                en = 1'b1;
+                #(releases[point]);
+                pins(1, both);
+                #(1.0);
+                source = VOLTAGE;
+                finish_trim(29.6);
+                cycles(3);
+                expect_state("after the trim", both ? WORD_PARK : WORD_VOLT);
+            end
 
         // VM, then CM, selected in PARK before any mode is registered, from
         // neither pin and from both (W3), nothing on the pins

@@ -192,8 +192,9 @@ once. While EN is low, and for two cycles after reset ends, S2 is closed
 unless VM alone is selected. While EN is low the mode pins alone decide the
 clamps: S11 and S12 close only with CM alone selected, and with neither or
 both pins set INP and INM are left at high impedance. From EN rising until a
-mode is registered, the clamps close with CM alone selected, or held when EN
-rose, and open once S1 is due to close. These gates are driven from the mode pins and EN without
+mode is registered, the clamps close with CM alone selected, or with CM
+alone held when EN rose and VM not set since, and open once S1 is due to
+close. These gates are driven from the mode pins and EN without
 the clock, so every controller output is known at power-up before CLK runs.
 S2 closes only once an interlock beside the level shifters reads S1's gate
 line low, at 0.53 to 0.77 V over the corners, where S1 already passes under
@@ -245,7 +246,7 @@ hold it, and a voltage sensor must meet neither. Where a case changes the kind
 of source, the new one is connected five clock cycles after the mode pins
 change, with nothing on the pins in between.
 
-The bench runs 89 cases:
+The bench runs 97 cases:
 
 - the trim for each of the 64 codes, with the offset 0.3 step to either side
   of the code and EN rising at eight places in the clock cycle
@@ -257,9 +258,10 @@ The bench runs 89 cases:
   reset
 - the mode pins changing during the trim, and CM rising in each of the first
   ten half cycles after EN rises
-- the clamp cases of findings R11, R12, S3, S5, T1, T4, U4, W2 and W3 of the
-  design review, and CM released within six half cycles of EN after CM alone
-  was held through reset
+- the clamp cases of findings R11, R12, S3, S5, T1, T4, U4, W2, W3, Y1 and Y2
+  of the design review: CM released within six half cycles of EN after CM
+  alone was held through reset, and VM alone or both pins selected with a
+  voltage sensor before the first edge after EN
 
 Its checks run on every change of the outputs, judged 1 ps after the change:
 
