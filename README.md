@@ -297,7 +297,7 @@ after a held clock starts.
 `signoff sim signoff/libpima.toml logic` runs both through
 [bench/logic/run.py](bench/logic/run.py), which compiles them with the
 controller by `iverilog -g2012`. A run of bench/logic/run.py at commit
-86d70be (2026-12-25) took a few seconds:
+c14babd (2026-12-25) took a few seconds:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -320,17 +320,17 @@ timed and repaired in one run, with a 100 kHz clock, 2 us of input and output
 delay and a 5% derate (early 0.95, late 1.05). flow/report.tcl then reads the
 routed block with its extracted parasitics for the worst slack at each corner
 and the antenna and unrouted nets, and the router's DRC count is taken from its
-last iteration. flow/run.py at commit 880dca9 (2026-12-25) took about
+last iteration. flow/run.py at commit c14babd (2026-12-25) took about
 3 minutes on two cores:
 
 | Result | Value |
 |---|---|
-| worst setup slack | 2998.94 ns (slow) |
-| worst hold slack | 0.115 ns (fast), 0.274 ns at slow |
+| worst setup slack | 2998.88 ns (slow) |
+| worst hold slack | 0.113 ns (fast), 0.269 ns at slow |
 | router DRC, antenna and unrouted nets | 0, 0, 0 |
-| cells, without fill | 186 (41 flip-flops, 1 latch) |
-| cell area | 3296.8 um2 |
-| core area | 9299 um2, 35% used |
+| cells, without fill | 189 (42 flip-flops, 1 latch) |
+| cell area | 3365.7 um2 |
+| core area | 9765 um2, 34% used |
 
 The hold slack is the flow's hold margin of 0.1 ns and what repair left above
 it. The gate-level netlist is not simulated, so finding S7 of the design review
