@@ -674,7 +674,9 @@ runs with trtol 1 went through. The bench keeps trtol 1, which costs about
 three fifths more Newton iterations than 7. In the clean-clone CI run of
 commit 5437981 all 61 trim runs went through with 9,088 to 9,540 time points,
 about 3 minutes each with eight sharing the machine, and the whole run took
-32.8 minutes.
+32.8 minutes with a review sharing the machine. The run at commit c0024bb,
+with the machine otherwise idle, took 26.2 minutes, 16.7 of them in the trim
+runs.
 
 Pins-only clamps, first cut
 ---------------------------

@@ -219,8 +219,7 @@ the run named under Coverage. A finding is closed only where that run shows it.
        parallel. The trim bench's time step trials (step limit, trtol) are in
        the design notes: trtol 7 halves a run but stopped one trial run, so
        it is not taken.
-     - Open, in the pending list as ci_time, with the time of the latest
-       clean-clone run in the README.
+     - Closed by the changes of R24: 26.2 minutes at commit c0024bb.
 
 Review of the switching change
 ------------------------------
@@ -634,7 +633,8 @@ redesign, so no run of this landing covers them yet.
        the comparator is off), so the strobe's level shifter moves only in
        TRIM.
      - Row strobe_after_done, 0 edges from DONE to the end of the run in all
-       60 mismatch runs (clean-clone CI run at commit 5437981, 2026-12-25).
+       60 mismatch runs (clean-clone CI runs at commits 5437981 and c0024bb,
+       2026-12-25).
        With the gate removed (tests/faults/strobe_ungated.patch on a copy of
        commit 880dca9, bench trim at tt) the row reads 16 edges, and the
        logic fault strobe_ungated fails the controller's bench (4730
@@ -654,7 +654,7 @@ redesign, so no run of this landing covers them yet.
        a usage limit.
      - Rows modes_volt_vm_en_low_vcm and _sensor met, 0.0122 and 0.0031 pC
        (bench modes_volt, tt, commit 880dca9, 2026-12-25, and the clean-clone
-       CI run at commit 5437981). The controller's
+       CI runs at commits 5437981 and c0024bb). The controller's
        bench runs T1, T4 and U4 as ordinary cases without a miss, and counts
        the floating current source as known misses of R23. Row
        modes_curr_cm_en_low_pin stays in signoff/pending as the usage limit.
@@ -665,10 +665,10 @@ redesign, so no run of this landing covers them yet.
      - The gated strobe; the trim bench started from an operating point with
        the supplies up and EN low, with 200 ns steps; one shared VDDD
        detector in place of sixteen release stacks in the level shifters.
-     - Clean-clone CI run at commit 5437981: 32.8 minutes, the trim runs
-       about 3 minutes each with eight sharing the machine (6 to 12 before).
-       Within the 45-minute bound, above the 30-minute aim (pending
-       ci_time).
+     - Clean-clone CI runs: 32.8 minutes at commit 5437981 with a review
+       sharing the machine, and 26.2 minutes at commit c0024bb, the trim runs
+       2.3 to 2.5 minutes each with eight sharing the machine (6 to 12
+       before). Within the 45-minute bound and the 30-minute aim. Closed.
    * - R25
      - The datasheet states neither the transconductance over process and
        temperature nor the trim step at ss, -40 C with typical passives.

@@ -34,14 +34,14 @@ layout.
 ## Results
 
 Not signed off. The tables below are signoff's spec/table.md of the two
-configurations from one run of `.ci/run` on a clean clone of commit 5437981
-(2026-12-25, empty HOME, 32.8 minutes), copied as printed. signoff/core.toml
+configurations from one run of `.ci/run` on a clean clone of commit c0024bb
+(2026-12-25, empty HOME, 26.2 minutes), copied as printed. signoff/core.toml
 ended SIGNOFF PASS, with DRC, LVS and extraction of the core passed. The run of
 signoff/libpima.toml ended SIGNOFF OPEN: every row was met but
 modes_curr_cm_en_low_pin, the usage limit of a current source left on the
 pins with CM released while EN is low, which is listed in
 [signoff/pending](signoff/pending), and the stretch row noise, which gates
-nothing. The faults check caught all four of its planted faults (137 s), and
+nothing. The faults check caught all four of its planted faults (130 s), and
 that of signoff/core.toml its one.
 
 Every bench that includes the core simulated the core's capacitance
@@ -79,7 +79,7 @@ alone where the row says so in signoff/libpima.toml.
 | self-checking bench of the trim and mode logic around its model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2998.9 | ns | tt | 2998.9 | 2998.9 | met |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1145 | ns | tt | 0.1145 | 0.1145 | met |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.113 | ns | tt | 0.113 | 0.113 | met |
 | router DRC, antenna and unrouted nets after the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | voltage-mode transconductance from a 10 kHz, 0.5 V peak signal after the start-up trim, transistors with logic | at least 4.85, at most 5.15 | 5.0145 | uA/V | tt | 5.0145 | 5.0145 | met on the schematic |
 | current-mode gain from a 10 kHz, 0.5 uA peak signal after a power-up with the clock held, transistors with logic | at least -2.04, at most -1.96 | -2.0151 | A/A | tt | -2.0151 | -2.0151 | met on the schematic |
