@@ -1,13 +1,15 @@
 * multiple-output second-generation current conveyor
 * the op-amp senses at xfb, which meets x only at r_x
 
-.subckt conveyor y x xfb zp zm1 zm2 vbp vbpc vbn vbnc vb34 vnull vdd vss
+.subckt conveyor y x xfb zp zm1 zm2 vbp vbpc vbn vbnc vb34 vdd vss
 
-xop xfb y g vbp vbnc vdd vss opamp
+xop xfb y g comp vbp vbnc vdd vss opamp
 xamp g x zp zm1 zm2 vbp vbpc vbn vbnc vb34 vdd vss current_amp
 
-* miller compensation
-xnull g vnull comp vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode near 2/gm of mn1, gate one mn replica above g so it tracks gm over corners
-xcc x comp cap_cmim w=66u l=66u $ 6.5 pF sets gbw near 0.3 MHz
+* cascode miller compensation
+* Cc returns to the source of the op-amp's output cascode, not to g, so that
+* 50 pF of source capacitance on x in current mode leaves the second pole far
+* above the loop's bandwidth.
+xcc x comp cap_cmim w=50u l=50u $ 3.7 pF, loop near 110 kHz with the degenerated pair
 
 .ends conveyor

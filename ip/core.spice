@@ -3,10 +3,10 @@
 .include current_amp.spice
 .include conveyor.spice
 
-.subckt core ya xa xfba zpa zm1a zm2a ra yb xb xfbb zpb zm1b zm2b rb vbp vbpc vbn vbnc vb34 vnull vdd vss
+.subckt core ya xa xfba zpa zm1a zm2a ra yb xb xfbb zpb zm1b zm2b rb vbp vbpc vbn vbnc vb34 vdd vss
 
-xa ya xa xfba zpa zm1a zm2a vbp vbpc vbn vbnc vb34 vnull vdd vss conveyor
-xb yb xb xfbb zpb zm1b zm2b vbp vbpc vbn vbnc vb34 vnull vdd vss conveyor
+xa ya xa xfba zpa zm1a zm2a vbp vbpc vbn vbnc vb34 vdd vss conveyor
+xb yb xb xfbb zpb zm1b zm2b vbp vbpc vbn vbnc vb34 vdd vss conveyor
 
 * r_x, four 100 kOhm segments
 xr1 ra r1 vss rhigh w=1u l=67.6u $ 1 um wide for matching, 67.6 um per 100 kOhm

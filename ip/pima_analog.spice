@@ -6,7 +6,7 @@
 
 xbias iref vbp vbpc vbnc vb34 vnull idaca idacb icmp vdd vss bias
 * outp side sums zp of a and zm1 of b, zm2 of both returns to vmid
-xcore ya xa xfba op om vmid ra yb xb xfbb om op vmid rb vbp vbpc iref vbnc vb34 vnull vdd vss core
+xcore ya xa xfba op om vmid ra yb xb xfbb om op vmid rb vbp vbpc iref vbnc vb34 vdd vss core
 xwop op vss cparasitic c=40f
 xwom om vss cparasitic c=40f
 
