@@ -20,13 +20,14 @@ vinm sinm 0 dc 1.35 ac {acm}
 rinp sinp inp {1k + (1-volt)*1e12}
 rinm sinm inm {1k + (1-volt)*1e12}
 
-* current-source inputs, 10 MOhm and 2 pF
+* current-source inputs, 10 MOhm and the source's capacitance
+.param cpin=2p
 iinp 0 inp 0
 iinm 0 inm 0
 rsp inp vmid 10meg
 rsm inm vmid 10meg
-csp inp 0 2p
-csm inm 0 2p
+csp inp 0 {cpin}
+csm inm 0 {cpin}
 
 xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp vddd pins
 + code=32 yin={volt} ycm={1-volt} xrx={volt} xin={1-volt} outpin=1 outload=0
@@ -62,7 +63,9 @@ reset
 ac dec 40 1k 100meg
 let t = v(xdut.xfba)/v(xdut.ya)
 .include bench/measure/phase_margin.inc
+.include bench/measure/phase_margin_curr.inc
 let t = v(xdut.xfbb)/v(xdut.yb)
 .include bench/measure/phase_margin.inc
+.include bench/measure/phase_margin_curr.inc
 .endc
 .end
