@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vmid vmid 0 {vdd/2}
 iref 0 iref 1u
 rref iref 0 10meg
-xbias iref vbp vbpc vbnc vb34 vnull idaca idacb icmp vdd 0 bias
+xbias iref vbp vbpc vbnc vb34 idaca idacb icmp vdd 0 bias
 vdac idaca 0 0
 vdbc idacb 0 0
 vcmp icmp 0 0

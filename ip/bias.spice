@@ -1,7 +1,7 @@
 * bias: iref mirrors, cascode gates, mn3/mn4 gate, nulling gate, dac and comparator currents
 * every current is a ratio of what enters iref, after the source's own shunt
 
-.subckt bias iref vbp vbpc vbnc vb34 vnull idaca idacb icmp vdd vss
+.subckt bias iref vbp vbpc vbnc vb34 idaca idacb icmp vdd vss
 
 * iref diode
 xref iref iref vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA per square keeps iref near 0.8 V
@@ -20,11 +20,10 @@ xsnc snc vbp vdd vdd sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnc vbnc vbnc vss vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter of the w/l of the iref diode, so the tail keeps about one overdrive of vds
 xsnc2 vbnc vbpc snc vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* mn3/mn4 gate and nulling gate, one stack at 1 uA
+* mn3/mn4 gate, 1 uA
 xss ss vbp vdd vdd sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsc vnull vbpc ss vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrep2 vnull vnull vb34 vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mn3 density, so vnull sits one mn gate-source above g
-xrep1 vb34 vb34 low vss sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mn3 density, so the common source sits at low
+xsc vb34 vbpc ss vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrep1 vb34 vb34 low vss sg13_hv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mn3 density, so the common source sits at low
 xlow low low vss vss sg13_hv_nmos w=320u l=1u as=108.8p ad=108.8p ps=640.68u pd=640.68u $ deep weak inversion keeps the common source low, so g leaves the op-amp pair 0.09 V or more at ss_cold with an input at 0.95 V
 
 * dac and comparator currents

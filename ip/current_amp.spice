@@ -4,24 +4,29 @@
 .subckt current_amp g x zp zm1 zm2 vbp vbpc vbn vbnc vb34 vdd vss
 
 * i_b sources, low-voltage cascodes
-xsx1 sxm vbp vdd vdd sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ x branch at four times the output area, its error reaches the output twice
-xsx2 sx vbp sxm vdd sg13_hv_pmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 5/10 as two 5/5 in series, so it is drawn in the output sources' 5 um units
-xcx x vbpc sx vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ short cascode, small vdsat
-xsp sp vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ w/l 0.5 for 0.4 V overdrive, low noise
-xcp zp vbpc sp vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsm1 sm1 vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xcm1 zm1 vbpc sm1 vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsm2 sm2 vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xcm2 zm2 vbpc sm2 vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsx1 sxm vbp vdd vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ x branch at four times the output area, its error reaches the output twice
+xsx2 sx vbp sxm vdd sg13_hv_pmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 10/20 as two 10/10 in series, drawn in the output sources' units
+xcx x vbpc sx vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ cascode threshold errors move the source's vds, so 16 um2
+xsp sp vbp vdd vdd sg13_hv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ w/l 0.5 for 0.4 V overdrive, 50 um2 for offset and flicker noise
+xcp zp vbpc sp vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsm1 sm1 vbp vdd vdd sg13_hv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xcm1 zm1 vbpc sm1 vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsm2 sm2 vbp vdd vdd sg13_hv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xcm2 zm2 vbpc sm2 vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * mn1 to mn4
-xmn1 x g s vss sg13_hv_nmos w=18u l=6u as=6.12p ad=6.12p ps=36.68u pd=36.68u $ 2.25 times the area of mn3 at the same w/l, gm/i near 10
-xmn2 zp g s vss sg13_hv_nmos w=18u l=6u as=6.12p ad=6.12p ps=36.68u pd=36.68u $ matched to mn1
-xmn3 zm1 vb34 s vss sg13_hv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ l of 4 um holds the gain with x and z 0.6 V apart
-xmn4 zm2 vb34 s vss sg13_hv_nmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* MN1 and MN2 give half of the offset and of the noise. Their gates load the
+* op-amp's output, which sets the second pole with 50 pF on x, so the area
+* is bought with a low w/l rather than a large gate.
+xmn1 x g s vss sg13_hv_nmos w=12u l=12u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ w/l 1, gm/i near 7
+xmn2 zp g s vss sg13_hv_nmos w=12u l=12u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matched to mn1
+xmn3 zm1 vb34 s vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ l of 8 um holds the gain with x and z 0.6 V apart
+xmn4 zm2 vb34 s vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * 4 i_b tail, low-voltage cascode
-xtc s vbnc tail vss sg13_hv_nmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xtail tail vbn vss vss sg13_hv_nmos w=26u l=4u as=8.84p ad=8.84p ps=52.68u pd=52.68u $ 13 times the iref diode
+* The loop holds mn1 and mn2, so every tail error lands in mn3 and mn4 and
+* half of it reaches zm1. The tail is therefore the largest device here.
+xtc s vbnc tail vss sg13_hv_nmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u
+xtail tail vbn vss vss sg13_hv_nmos w=104u l=16u as=35.36p ad=35.36p ps=208.7u pd=208.7u $ 13 times the iref diode's w/l, 1664 um2
 
 .ends current_amp

@@ -4,7 +4,7 @@
 .subckt pima_analog vdd vss vddd iref inp inm vcm vmid outp outm strobe cmp
 + d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp
 
-xbias iref vbp vbpc vbnc vb34 vnull idaca idacb icmp vdd vss bias
+xbias iref vbp vbpc vbnc vb34 idaca idacb icmp vdd vss bias
 * outp side sums zp of a and zm1 of b, zm2 of both returns to vmid
 xcore ya xa xfba op om vmid ra yb xb xfbb om op vmid rb vbp vbpc iref vbnc vb34 vdd vss core
 xwop op vss cparasitic c=40f
