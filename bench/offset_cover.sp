@@ -1,0 +1,53 @@
+* offset_cover: untrimmed offset against half the trim's span, read across the trim loads
+.include ip/core.spice
+.include ip/pima_analog.spice
+.include bench/pins.inc
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vmid vmid 0 {vdd/2}
+vcm vcm 0 1.35
+iref 0 iref 1u
+rref iref 0 10meg
+estrobe strobe 0 vddd 0 1 $ the controller holds the strobe high outside the trim
+
+* inputs through 1 kOhm, at vcm
+.param vd=0
+vinp sinp 0 {1.35+vd/2}
+vinm sinm 0 {1.35-vd/2}
+rinp sinp inp 1k
+rinm sinm inm 1k
+
+* code from one swept source, bits on the vddd supply through 1 kOhm
+vcode code 0 32
+b5 s5 0 v = v(vddd)*floor(v(code)/32 + 1e-3)
+b4 s4 0 v = v(vddd)*(floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))
+b3 s3 0 v = v(vddd)*(floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3))
+b2 s2 0 v = v(vddd)*(floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
+b1 s1 0 v = v(vddd)*(floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
+b0 s0 0 v = v(vddd)*(floor(v(code) + 1e-3) - 2*floor(v(code)/2 + 1e-3))
+r5 s5 d5 1k
+r4 s4 d4 1k
+r3 s3 d3 1k
+r2 s2 d2 1k
+r1 s1 d1 1k
+r0 s0 d0 1k
+
+* y from either vcm (trim) or the inputs (for the transconductance), from one source
+vyin ysel 0 0
+byin syin 0 v = v(vddd)*v(ysel)
+bycm sycm 0 v = v(vddd)*(1 - v(ysel))
+ryin syin y_in 1k
+rycm sycm y_cm 1k
+
+* trim state with the half-step unit, comparator off, the pins' own code and y bits unused
+xpins u5 u4 u3 u2 u1 u0 cmp_en half_en u_yin u_ycm x_rx x_in out_pin out_load clamp vddd pins
++ half=1 xrx=1 outpin=0 outload=1
+xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
++ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
+
+.control
+.include bench/measure/offset_cover.inc
+.endc
+.end
