@@ -1,0 +1,65 @@
+* offset_drift: trim search at 27 C as the controller runs it, then the volt offset at -40 and 85 C with that code
+.include ip/core.spice
+.include ip/pima_analog.spice
+.include bench/pins.inc
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vmid vmid 0 {vdd/2}
+vcm vcm 0 1.35
+iref 0 iref 1u
+rref iref 0 10meg
+estrobe strobe 0 vddd 0 1 $ the controller holds the strobe high outside the trim
+
+* inputs through 1 kOhm
+vinp sinp 0 1.35
+vinm sinm 0 1.35
+rinp sinp inp 1k
+rinm sinm inm 1k
+
+* code from one source, bits on the vddd supply through 1 kOhm
+vcode code 0 32
+b5 s5 0 v = v(vddd)*floor(v(code)/32 + 1e-3)
+b4 s4 0 v = v(vddd)*(floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))
+b3 s3 0 v = v(vddd)*(floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3))
+b2 s2 0 v = v(vddd)*(floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
+b1 s1 0 v = v(vddd)*(floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
+b0 s0 0 v = v(vddd)*(floor(v(code) + 1e-3) - 2*floor(v(code)/2 + 1e-3))
+r5 s5 d5 1k
+r4 s4 d4 1k
+r3 s3 d3 1k
+r2 s2 d2 1k
+r1 s1 d1 1k
+r0 s0 d0 1k
+
+* state from one source: 0 trim (y at vcm, loads, half-step unit in), 1 volt
+vstate state 0 0
+bhalf shalf 0 v = v(vddd)*(1 - v(state))
+byin syin 0 v = v(vddd)*v(state)
+bycm sycm 0 v = v(vddd)*(1 - v(state))
+bout sout 0 v = v(vddd)*v(state)
+bload sload 0 v = v(vddd)*(1 - v(state))
+rhalf shalf half_en 1k
+ryin syin y_in 1k
+rycm sycm y_cm 1k
+rout sout out_pin 1k
+rload sload out_load 1k
+
+* comparator off, the pins' own code, state and half-step bits unused
+xpins u5 u4 u3 u2 u1 u0 cmp_en u_half u_yin u_ycm x_rx x_in u_out u_load clamp vddd pins xrx=1
+xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
++ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
+
+* volt loads: 100 kOhm and 10 pF to vmid, current read in series
+voutp outp lp 0
+voutm outm lm 0
+rlp lp vmid 100k
+rlm lm vmid 100k
+clp outp vmid 10p
+clm outm vmid 10p
+
+.control
+.include bench/measure/offset_drift.inc
+.endc
+.end

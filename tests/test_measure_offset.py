@@ -1,0 +1,65 @@
+import pytest
+
+import spice
+
+COVER = "tests/cases/measure_offset_cover.sp"
+DRIFT = "tests/cases/measure_offset_drift.sp"
+
+
+@pytest.mark.parametrize("vos, step, cover", [("12m", "1.05m", 36.2812), ("-12m", "1.05m", -36.2812),
+                                              ("12m", "-1.05m", -36.2812), ("-20m", "0.525m", -120.9373)])
+def test_cover_is_a_share_of_half_the_span(tmp_path, vos, step, cover):
+    found, errors = spice.measure(COVER, tmp_path, vos=vos, step=step)
+    assert not errors
+    assert found["cover_pct"] == [pytest.approx(cover, abs=1e-3)]
+
+
+def test_cover_refers_the_offset_and_span_to_the_input(tmp_path):
+    found, errors = spice.measure(COVER, tmp_path, vos="-7m", gain=20)
+    assert not errors
+    assert found["offset_mv"] == [pytest.approx(-7, abs=1e-6)]
+    assert found["half_span_mv"] == [pytest.approx(33.075, abs=1e-6)]
+    assert found["cover_pct"] == [pytest.approx(-100 * 7 / 33.075, abs=1e-4)]
+
+
+def test_cover_without_trim_loads_fails(tmp_path):
+    found, errors = spice.measure(COVER, tmp_path, edits=[("bp lp 0", "bp lq 0")])
+    assert errors and "cover_pct" not in found
+
+
+# the comparator's sign at each code is that of the offset less the code's correction
+@pytest.mark.parametrize("vos, code", [("12m", 43), ("-12m", 20), ("0.3m", 32), ("-0.3m", 31), ("40m", 63), ("-40m", 0),
+                                       ("11.3m", 42), ("11.9m", 43)])
+def test_search_ends_on_the_code_of_the_controller(tmp_path, vos, code):
+    found, errors = spice.measure(DRIFT, tmp_path, vos=vos)
+    assert not errors
+    assert found["final_code"] == [pytest.approx(code, abs=1e-9)]
+
+
+@pytest.mark.parametrize("drift, cold, hot", [("50u", -3.425, 2.825), ("-50u", 3.275, -2.975)])
+def test_drift_read_cold_then_hot(tmp_path, drift, cold, hot):
+    # code 43 leaves -0.075 mV at 27 C once the half-step unit is out
+    found, errors = spice.measure(DRIFT, tmp_path, drift=drift)
+    assert not errors
+    assert found["final_code"] == [pytest.approx(43, abs=1e-9)]
+    assert found["trimmed_mv"] == [pytest.approx(-0.075, abs=1e-6)]
+    assert found["drift_mv"] == [pytest.approx(cold, abs=1e-6), pytest.approx(hot, abs=1e-6)]
+    assert found["gm_uav"] == [pytest.approx(10, abs=1e-9)] * 3
+
+
+def test_drift_is_referred_through_the_transconductance(tmp_path):
+    found, errors = spice.measure(DRIFT, tmp_path, gm="5u", drift="20u")
+    assert not errors
+    assert found["drift_mv"] == [pytest.approx(-0.075 - 1.34, abs=1e-6), pytest.approx(-0.075 + 1.16, abs=1e-6)]
+    assert found["gm_uav"] == [pytest.approx(5, abs=1e-9)] * 3
+
+
+def test_drift_without_trim_loads_fails(tmp_path):
+    # ngspice's errors void the run, though the search goes on to a code
+    found, errors = spice.measure(DRIFT, tmp_path, edits=[("bm lm 0", "bm ln 0")])
+    assert any("xdut.lm" in error for error in errors)
+
+
+def test_drift_without_outputs_fails(tmp_path):
+    found, errors = spice.measure(DRIFT, tmp_path, edits=[("voutm outm 0 0", "voutn outm 0 0")])
+    assert errors and "drift_mv" not in found
