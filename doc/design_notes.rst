@@ -564,6 +564,52 @@ layout. The tail's share suggests that its noise does not cancel between Z_P
 and Z_M1, whose devices differ in length, which was not looked into further.
 The row stays missed.
 
+Untrimmed offset by device
+--------------------------
+
+Row offset_cover misses at tt (mean -1.8 %, sigma 29.3 % of half the trim's
+span) and at ss_cold (mean -2.0 %, sigma 32.0 %), 20 samples each (signoff
+sim of offset_cover on the schematic, commit 9ab36f6, 2026-12-25), so the
+offset was broken down by device. Copies of the bench's tt and ss_cold decks
+without mismatch were run with one device's delvto or factuo moved by one
+sigma of the kit's mismatch model at a time
+(7 mV and 0.5 % over the square root of the nMOS area in um2, 4.5 mV and 0.4 %
+for the pMOS), and the change of the trim loads' voltage at code 32 with the
+half-step unit was read from an operating point. The 3 nm width and length
+terms were added from the factuo sensitivity. Each DAC sink stack was moved as
+one device, and the DACs' switches and cascodes were not moved. R_X and the
+trim loads were moved by 1 % of their value. The variance is
+the sum of the squares, referred to the input by the loads' gain from a 10 mV
+step (9.07 at tt, 8.40 at ss_cold). The sum gives a sigma of 9.8 mV at tt and
+15.1 mV at ss_cold, against 9.56 and 14.8 mV from the 20 samples of
+offset_cover (same commit and date).
+
+======================================================================  ===========  ========  =============  =============
+Device or matched group, both conveyors                                 tt share     tt sigma  ss_cold share  ss_cold sigma
+======================================================================  ===========  ========  =============  =============
+MN1, MN2                                                                48.2 %       6.81 mV   48.5 %         10.51 mV
+4 I_B tail (xtail, xtc)                                                 27.5 %       5.15 mV   28.1 %         8.00 mV
+MN3, MN4                                                                12.4 %       3.46 mV   12.6 %         5.36 mV
+X-branch source (xsx1, xsx2, xcx)                                       4.0 %        1.97 mV   4.3 %          3.15 mV
+Z_P source (xsp, xcp)                                                   2.5 %        1.56 mV   2.6 %          2.44 mV
+Z_M1 source (xsm1, xcm1)                                                2.5 %        1.56 mV   2.6 %          2.44 mV
+Op-amp mirror load (xload1, xload2)                                     1.5 %        1.20 mV   0.5 %          1.06 mV
+Op-amp input pair (xin1, xin2)                                          1.1 %        1.03 mV   0.5 %          1.03 mV
+Bias, shared by both conveyors                                          0.1 %        0.37 mV   0.2 %          0.60 mV
+Trim DAC sinks                                                          under 0.1 %  0.11 mV   under 0.1 %    0.17 mV
+Trim loads at 1 % each                                                  under 0.1 %  0.20 mV   under 0.1 %    0.26 mV
+Z_M2 source, op-amp tail and load cascodes, nulling device, R_X at 1 %  under 0.1 %  0.02 mV   under 0.1 %    0.02 mV
+Sum                                                                                  9.81 mV                  15.1 mV
+======================================================================  ===========  ========  =============  =============
+
+The threshold terms are over 99 % of every large share. MN1 to MN4 reach the
+output directly, because the loop holds the X current and MN2 follows MN1's
+gate. For the same reason an error of the 4 I_B tail against the I_B sources
+cannot enter MN1 or MN2 and divides between MN3 and MN4, so it reaches Z_M1
+at half its size. The plan's budget for the untrimmed offset did not count
+the tail. Where a group's sigma is given as 0.02 mV, each of its devices gave
+less.
+
 Operating point of the core follow bench
 ----------------------------------------
 
