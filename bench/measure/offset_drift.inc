@@ -1,11 +1,6 @@
 * search at 27 C whatever the corner's temperature
 option temp=27
 
-* untrimmed, across the trim loads at code 32 with the half-step unit
-op
-let across = v(xdut.lp) - v(xdut.lm)
-set untrimmed = "$&across"
-
 * successive approximation from code 100000, msb first
 * The comparator's output is high, asking for a higher code, when the
 * load on outm sits above the load on outp. Each decision keeps or clears
