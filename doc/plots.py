@@ -151,6 +151,37 @@ def plot_frequency(model, out, stem, quantity, label, png):
     save(figure, out, png, f"Verilog-A model, make model-sweeps ({stem})")
 
 
+def read_curve(path):
+    """Frequency, magnitude and phase from a bench's wrdata file of two vectors."""
+    if not path.is_file():
+        fail(f"no curve {path}")
+    frequency, magnitude = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 4:
+            fail(f"{path} line {number}: {len(fields)} columns, not 4")
+        try:
+            frequency.append(float(fields[0]))
+            magnitude.append(float(fields[1]))
+        except ValueError:
+            fail(f"{path} line {number}: unreadable number")
+    if len(frequency) < 10:
+        fail(f"{path} holds {len(frequency)} points")
+    return frequency, magnitude
+
+
+def plot_gm(spec, out, run):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        frequency, gm = read_curve(spec / "vm_gm" / corner / "vm_gm.txt")
+        axes.semilogx(frequency, gm, color=COLOURS[corner], label=corner)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transconductance (uA/V)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out, "gm_frequency.png", f"bench vm_gm, extracted core, {run}")
+
+
 def plot_trim(model, out):
     path = model / "trim_codes_tt.csv"
     columns = read_model(path)
@@ -236,7 +267,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     plot_offset(values, out, run)
     plot_thd(values, out, run)
-    plot_frequency(model, out, "gm_frequency", "gm_uav", "transconductance (uA/V)", "gm_frequency.png")
+    plot_gm(values_path.parent, out, run)
     plot_frequency(model, out, "current_gain_frequency", "gain_aa", "current gain (A/A)",
                    "current_gain_frequency.png")
     plot_trim(model, out)

@@ -8,8 +8,10 @@ import numpy as np
 VALUE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
-# rows of the fit run from the first frequency to this one
-FIT_LIMIT_HZ = 5e6
+# rows of the fit run from the first frequency to this one; above it the
+# compensation current's own path through the z copies shapes the response
+# beyond three poles and a zero
+FIT_LIMIT_HZ = 1e6
 FIT_TOLERANCE = 0.15
 
 
