@@ -9,7 +9,7 @@ xref iref iref vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68
 * i_b pmos reference, 3 uA, gate taken above its cascode so the diode sits at the sources' vds
 xnb vbp iref vss vss sg13_hv_nmos w=6.5u l=4u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ 3.25 times the iref diode
 xcb vbp vbpc sb vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsb sb vbp vdd vdd sg13_hv_pmos w=2.5u l=5u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ same density as the i_b sources
+xsb sb vbp vdd vdd sg13_hv_pmos w=5u l=10u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ the i_b sources' size, so their ratio holds
 
 * pmos cascode gate, 1 uA
 xnpc vbpc iref vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -23,7 +23,7 @@ xsnc2 vbnc vbpc snc vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.6
 * mn3/mn4 gate, 1 uA
 xss ss vbp vdd vdd sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsc vb34 vbpc ss vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrep1 vb34 vb34 low vss sg13_hv_nmos w=4u l=6u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ mn3 density, so the common source sits at low
+xrep1 vb34 vb34 low vss sg13_hv_nmos w=8u l=6u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half of mn3's density, so the common source sits a little below low and g leaves the op-amp pair 0.12 V at ss_cold with an input at 0.95 V
 xlow low low vss vss sg13_hv_nmos w=320u l=1u as=108.8p ad=108.8p ps=640.68u pd=640.68u $ deep weak inversion keeps the common source low, so g leaves the op-amp pair 0.09 V or more at ss_cold with an input at 0.95 V
 
 * dac and comparator currents

@@ -18,15 +18,20 @@ xcm2 zm2 vbpc sm2 vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.6
 * MN1 and MN2 give half of the offset and of the noise. Their gates load the
 * op-amp's output, which sets the second pole with 50 pF on x, so the area
 * is bought with a low w/l rather than a large gate.
-xmn1 x g s vss sg13_hv_nmos w=12u l=12u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ w/l 1, gm/i near 7
-xmn2 zp g s vss sg13_hv_nmos w=12u l=12u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matched to mn1
+xmn1 x g s vss sg13_hv_nmos w=14u l=10u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ w/l 1.4, gm/i near 7
+xmn2 zp g s vss sg13_hv_nmos w=14u l=10u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ matched to mn1
 xmn3 zm1 vb34 s vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ l of 8 um holds the gain with x and z 0.6 V apart
 xmn4 zm2 vb34 s vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * 4 i_b tail, low-voltage cascode
 * The loop holds mn1 and mn2, so every tail error lands in mn3 and mn4 and
-* half of it reaches zm1. The tail is therefore the largest device here.
+* half of it reaches zm1. The tail is therefore the largest device here, drawn
+* as four series devices of the iref diode's length: one 104u/16u device
+* carried 13 % more than 4 i_b, which pulled the trim loads 0.7 V low.
 xtc s vbnc tail vss sg13_hv_nmos w=48u l=2u as=16.32p ad=16.32p ps=96.68u pd=96.68u
-xtail tail vbn vss vss sg13_hv_nmos w=104u l=16u as=35.36p ad=35.36p ps=208.7u pd=208.7u $ 13 times the iref diode's w/l, 1664 um2
+xtail1 tail vbn t1 vss sg13_hv_nmos w=104u l=4u as=35.36p ad=35.36p ps=208.7u pd=208.7u $ 52 times the iref diode's w/l, a quarter of the stack
+xtail2 t1 vbn t2 vss sg13_hv_nmos w=104u l=4u as=35.36p ad=35.36p ps=208.7u pd=208.7u
+xtail3 t2 vbn t3 vss sg13_hv_nmos w=104u l=4u as=35.36p ad=35.36p ps=208.7u pd=208.7u
+xtail4 t3 vbn vss vss sg13_hv_nmos w=104u l=4u as=35.36p ad=35.36p ps=208.7u pd=208.7u
 
 .ends current_amp
