@@ -40,15 +40,17 @@ def pcell(cell, name, params, x, y):
 
 # row of fingers
 # each entry is ("n" or "p", w, l, drain, gate, source) or ("tap", net); every
-# finger is its own PCell with one gate, so the gate contact is drawn here
+# finger is its own PCell with one gate, so the gate contact is drawn here.
+# Taps run the row's full height, since a 16 um finger beside a 1 um tap
+# leaves its far corner more than 20 um away (LU.a, LU.b).
 def row(cell, kind, y, entries):
     pins = []
     x = 0.0
-    top = 0.0
+    top = max(entry[1] for entry in entries if entry[0] != "tap")
     for entry in entries:
         if entry[0] == "tap":
             x += 0.8
-            pcell(cell, "ntap1" if kind == "p" else "ptap1", {"w": "1u", "l": "1u"}, x, y)
+            pcell(cell, "ntap1" if kind == "p" else "ptap1", {"w": "1u", "l": "%gu" % max(top, 1.0)}, x, y)
             via(cell, x + 0.5, y + 0.5, "m1", "m2")
             pins.append((entry[1], x + 0.5, y + 0.5))
             x += 1.0 + 1.8
@@ -65,7 +67,6 @@ def row(cell, kind, y, entries):
         box(cell, "cont", middle - 0.08, y + w + 0.42, middle + 0.08, y + w + 0.58)
         via(cell, middle, y + w + 0.5, "m1", "m2")
         pins.append((gate, middle, y + w + 0.5))
-        top = max(top, w)
         x += l + 0.68 + 1.2
     width = x - 1.2
     if kind == "p":
@@ -113,73 +114,126 @@ def repeat(count, entry):
     return [entry] * count
 
 
+# rhigh strips side by side, 100 kOhm each
+# each entry is (net at the top, net at the bottom); two strips that share a
+# bottom net are joined there, and a strip with one net on both ends is a dummy
+RESISTOR_PITCH = 3.0
+
+
+def resistors(cell, x, y, entries):
+    pins = []
+    low, high = y - 0.28, y + 67.6 + 0.28
+    centres = [x + 0.5 + RESISTOR_PITCH * index for index in range(len(entries))]
+    for centre, (upper, lower) in zip(centres, entries):
+        pcell(cell, "rhigh", {"w": "1u", "l": "67.6u", "b": "0"}, centre - 0.5, y)
+        via(cell, centre, high, "m1", "m2")
+        pins.append((upper, centre, high))
+        if upper == lower:
+            via(cell, centre, low, "m1", "m2")
+            box(cell, "m2", centre - 0.15, low - 0.15, centre + 0.15, high + 0.15)
+
+    joints = {}
+    for index, (upper, lower) in enumerate(entries):
+        if upper != lower:
+            joints.setdefault(lower, []).append(index)
+    for first, second in joints.values():
+        if second == first + 1:
+            box(cell, "m1", centres[first] - 0.48, low - 0.13, centres[second] + 0.48, low + 0.13)
+        else:
+            via(cell, centres[first], low, "m1", "m2")
+            via(cell, centres[second], low, "m1", "m2")
+            box(cell, "m2", centres[first] - 0.15, low - 0.15, centres[second] + 0.15, low + 0.15)
+    return pins, high + 0.5
+
+
 # one conveyor; the second is its mirror image
-SHARED = ["vss", "vdd", "vbp", "vbpc", "vbn", "vbnc", "vb34", "vnull"]
+SHARED = ["vss", "vdd", "vbp", "vbpc", "vbn", "vbnc", "vb34"]
 PORTS = ["y", "x", "xfb", "zp", "zm1", "zm2"]
 
-mn1 = ("n", 4.5, 6, "x", "g", "s")
-mn2 = ("n", 4.5, 6, "zp", "g", "s")
-mn3 = ("n", 6, 4, "zm1", "vb34", "s")
-mn4 = ("n", 6, 4, "zm2", "vb34", "s")
-mn_dummy = ("n", 4.5, 6, "vss", "vss", "vss")
-mirror_row = [("tap", "vss"), mn_dummy, mn1, mn2, mn3, ("tap", "vss"), mn1, mn2, mn4, ("tap", "vss"),
-              mn4, mn2, mn1, ("tap", "vss"), mn3, mn2, mn1, mn_dummy, ("tap", "vss")]
+# mn1 and mn2 in 3/12 units, mn3 and mn4 in 8/8 units, one palindrome
+mn1 = ("n", 3, 12, "x", "g", "s")
+mn2 = ("n", 3, 12, "zp", "g", "s")
+mn3 = ("n", 8, 8, "zm1", "vb34", "s")
+mn4 = ("n", 8, 8, "zm2", "vb34", "s")
+mn_dummy = ("n", 3, 12, "vss", "vss", "vss")
+half_mirror = [("tap", "vss"), mn_dummy, mn1, ("tap", "vss"), mn2, mn3, ("tap", "vss"),
+               mn1, mn2, ("tap", "vss"), mn4]
+mirror_row = half_mirror + half_mirror[::-1]
 
-# op-amp load, kept as its own group so that it can be resized alone
-load1 = ("n", 2, 8, "low", "mir", "vss")
-load2 = ("n", 2, 8, "drop", "mir", "vss")
-load_dummy = ("n", 2, 8, "vss", "vss", "vss")
+# 4 i_b tail in 13/16 units, its cascode in 12/2 units
+cascode_pair = repeat(2, ("n", 12, 2, "s", "vbnc", "ctail"))
+tail_pair = repeat(2, ("n", 13, 16, "ctail", "vbn", "vss"))
+tail_row = ([("tap", "vss")] + cascode_pair + [("tap", "vss")] + cascode_pair
+            + 4 * ([("tap", "vss")] + tail_pair) + [("tap", "vss")])
+
+# op-amp load and its cascodes, each in 4 um units
+load1 = ("n", 4, 16, "low", "mir", "l1")
+load2 = ("n", 4, 16, "comp", "mir", "l2")
+load_dummy = ("n", 4, 16, "vss", "vss", "vss")
 cas1 = ("n", 4, 1, "mir", "vbnc", "low")
-cas2 = ("n", 4, 1, "g", "vbnc", "drop")
+cas2 = ("n", 4, 1, "g", "vbnc", "comp")
 cas_dummy = ("n", 4, 1, "vss", "vss", "vss")
-load_group = [load_dummy, load1, load2, ("tap", "vss"), load2, load1, load_dummy, ("tap", "vss"),
-              cas_dummy, cas1, cas2, ("tap", "vss"), cas2, cas1, cas_dummy]
-tail_row = ([("tap", "vss")] + load_group + [("tap", "vss"), ("n", 4, 4, "g", "vnull", "comp")]
-            + repeat(2, ("n", 6, 1, "s", "vbnc", "ctail")) + [("tap", "vss")]
-            + repeat(2, ("n", 6, 1, "s", "vbnc", "ctail"))
-            + repeat(2, ("n", 6.5, 4, "ctail", "vbn", "vss")) + [("tap", "vss")]
-            + repeat(2, ("n", 6.5, 4, "ctail", "vbn", "vss")) + [("tap", "vss")])
+load_row = [("tap", "vss"), load_dummy, load1, ("tap", "vss"), load2, load2, ("tap", "vss"),
+            load1, load_dummy, ("tap", "vss"), cas_dummy, cas1, cas2, cas2, cas1, cas_dummy, ("tap", "vss")]
 
-# i_b sources in 1.25/5 units, the x branch as two series halves of four
-x1 = ("p", 1.25, 5, "sxm", "vbp", "vdd")
-x2 = ("p", 1.25, 5, "sx", "vbp", "sxm")
-sp = ("p", 1.25, 5, "sp", "vbp", "vdd")
-sm1 = ("p", 1.25, 5, "sm1", "vbp", "vdd")
-sm2 = ("p", 1.25, 5, "sm2", "vbp", "vdd")
-source_dummy = ("p", 1.25, 5, "vdd", "vdd", "vdd")
-half_sources = [("tap", "vdd"), source_dummy, x1, sp, x2, ("tap", "vdd"), sm1, x1, sm2, x2]
+# i_b sources in 2.5/10 units, the x branch as two series halves of four
+x1 = ("p", 2.5, 10, "sxm", "vbp", "vdd")
+x2 = ("p", 2.5, 10, "sx", "vbp", "sxm")
+sp = ("p", 2.5, 10, "sp", "vbp", "vdd")
+sm1 = ("p", 2.5, 10, "sm1", "vbp", "vdd")
+sm2 = ("p", 2.5, 10, "sm2", "vbp", "vdd")
+source_dummy = ("p", 2.5, 10, "vdd", "vdd", "vdd")
+half_sources = [("tap", "vdd"), source_dummy, x1, ("tap", "vdd"), sp, x2, ("tap", "vdd"),
+                sm1, x1, ("tap", "vdd"), sm2, x2]
 source_row = half_sources + [("tap", "vdd")] + half_sources[::-1]
 
-cascode_row = [("tap", "vdd"), ("p", 4, 1, "x", "vbpc", "sx"), ("p", 4, 1, "zp", "vbpc", "sp"),
-               ("p", 4, 1, "zm1", "vbpc", "sm1"), ("p", 4, 1, "zm2", "vbpc", "sm2"), ("tap", "vdd"),
+cascode_row = [("tap", "vdd"), ("p", 8, 2, "x", "vbpc", "sx"), ("p", 8, 2, "zp", "vbpc", "sp"),
+               ("p", 8, 2, "zm1", "vbpc", "sm1"), ("p", 8, 2, "zm2", "vbpc", "sm2"), ("tap", "vdd"),
                ("p", 1, 6, "otail", "vbp", "vdd"), ("tap", "vdd")]
 
-in1 = ("p", 10, 2, "mir", "xfb", "otail")
-in2 = ("p", 10, 2, "g", "y", "otail")
+in1 = ("p", 10, 2, "mir", "xfb", "s1")
+in2 = ("p", 10, 2, "g", "y", "s2")
 pair_dummy = ("p", 10, 2, "otail", "otail", "otail")
 pair_row = [("tap", "otail"), pair_dummy, in1, in2, in2, in1, ("tap", "otail"),
             in1, in2, in2, in1, pair_dummy, ("tap", "otail")]
 
+# pair and load degeneration, each pair of sides abba between dummies
+degeneration = [("vss", "vss"), ("s1", "d1"), ("s2", "d2"), ("otail", "d2"), ("otail", "d1"),
+                ("l1", "e1"), ("l2", "e2"), ("vss", "e2"), ("vss", "e1"), ("vss", "vss")]
 
-def conveyor(cell, bus):
-    tracks = {}
-    y = 0.0
-    widths = []
-    for kind, entries in (("n", mirror_row), ("n", tail_row), ("p", source_row),
-                          ("p", cascode_row), ("p", pair_row)):
+
+def stack(cell, rows, y, tracks, widths):
+    for kind, entries in rows:
         y += 3.0 if kind == "p" else 1.5
         pins, top, width = row(cell, kind, y, entries)
         widths.append(width)
         y = channel(cell, pins, top, tracks)
+    return y
 
-    # miller capacitor, x on the top plate
-    y += 3.0
-    pcell(cell, "cmim", {"w": "66u", "l": "66u"}, 0.6, y + 0.6)
-    cap_x, cap_comp = y + 10.0, y + 4.0
-    box(cell, "topmetal1", -6.0, cap_x - 1.0, 2.0, cap_x + 1.0)
+
+def conveyor(cell, bus):
+    tracks = {}
+    widths = []
+    lower = (("n", mirror_row), ("n", tail_row), ("n", load_row), ("p", source_row))
+    y = stack(cell, lower, 0.0, tracks, widths)
+    base = y + 3.0
+    y = stack(cell, (("p", cascode_row), ("p", pair_row)), y, tracks, widths)
+
+    # miller capacitor beside the pair, x on the top plate
+    # Both plates are reached above the pair's channel, so the x and comp
+    # links pass over none of the op-amp's tracks.
+    cap_left = max(widths[-2:]) + 4.0
+    pcell(cell, "cmim", {"w": "60u", "l": "60u"}, cap_left, base + 0.6)
+    cap_comp, cap_x = y + 2.0, y + 6.0
+    assert cap_x + 1.0 < base + 60.6
+    box(cell, "topmetal1", -6.0, cap_x - 1.0, cap_left + 1.4, cap_x + 1.0)
     box(cell, "topvia1", -5.21, cap_x - 0.21, -4.79, cap_x + 0.21)
     box(cell, "m5", -5.5, cap_x - 0.5, -4.5, cap_x + 0.5)
-    box(cell, "m5", -2.0, cap_comp - 1.0, 1.0, cap_comp + 1.0)
+    box(cell, "m5", -2.0, cap_comp - 1.0, cap_left + 0.4, cap_comp + 1.0)
+
+    # degeneration strips right of the capacitor
+    pins, top = resistors(cell, cap_left + 65.0, base + 2.0, degeneration)
+    y = channel(cell, pins, top, tracks)
 
     order = [net for net in SHARED + PORTS + ["comp"] if net in tracks or net == "comp"]
     order += sorted(net for net in tracks if net not in order and len(tracks[net]) > 1)
