@@ -366,22 +366,25 @@ The core is drawn by [layout/core.py](layout/core.py), which places the kit's
 PCells and types out every wire as straight Metal2 stubs, Metal3 tracks and
 Metal4 spines. Conveyor A is on the left and conveyor B is its mirror image
 about a vertical axis through R_X. From the bottom, each conveyor holds MN1 to
-MN4, the op-amp load with the current amplifier's tail, the I_B sources, the
-cascodes with the op-amp tail, the op-amp input pair in its own well on the
-tail node, and the 66 um Miller capacitor. The shared bias lines, VDD and VSS
-run along the bottom edge, and each conveyor's own nets come down a column of
-spines on its outer side.
+MN4, the current amplifier's tail with its cascode, the op-amp load with its
+cascodes, and the I_B sources. Above them, the cascodes with the op-amp tail
+and the op-amp input pair, in its own well on the tail node, stand beside the
+60 um Miller capacitor and the op-amp's eight degeneration strips. The shared
+bias lines, VDD and VSS run along the bottom edge, and each conveyor's own nets
+come down a column of spines on its outer side.
 
 | Group | Fingers | Arrangement |
 |---|---|---|
 | op-amp input pair | 4 of 10/2 um each | ABBA ABBA, one dummy at each end, well on the tail |
-| op-amp load | 2 of 2/8 um and 2 of 4/1 um each | ABBA for the lower pair and the cascodes, dummies at the ends |
-| MN1 to MN4 | 4 of 4.5/6 um for MN1 and MN2, 2 of 6/4 um for MN3 and MN4 | mirrored about the row centre, dummies at the ends |
-| I_B sources | 1.25/5 um units, 8 for the X branch (two series halves of four), 2 for each output | mirrored about the row centre, dummies at the ends |
+| op-amp load | 2 of 4/16 um and 2 of 4/1 um each | ABBA for the lower pair and the cascodes, dummies at the ends |
+| op-amp degeneration | two rhigh of 1 by 67.6 um for each side of the pair and of the load | ABBA for the pair's sides and for the load's, the two strips of a side joined at their lower ends, one dummy at each end of the array |
+| MN1 to MN4 | 4 of 3/12 um for MN1 and MN2, 2 of 8/8 um for MN3 and MN4 | mirrored about the row centre, dummies at the ends |
+| I_B sources | 2.5/10 um units, 8 for the X branch (two series halves of four), 2 for each output | mirrored about the row centre, dummies at the ends |
+| current amplifier tail | 8 of 13/16 um, its cascode 4 of 12/2 um | in pairs between substrate ties |
 | R_X | four rhigh of 1 by 67.6 um | one dummy at each end, tied to VSS |
 
 Substrate ties sit between the nMOS fingers and well ties between the pMOS
-fingers, so every diffusion is within 20 um of a tie in its own row. [signoff/core.toml](signoff/core.toml) signs the core off alone: DRC in
+fingers, each as tall as its row, so every diffusion is within 20 um of a tie in its own row. [signoff/core.toml](signoff/core.toml) signs the core off alone: DRC in
 the kit's KLayout deck, LVS against ip/core.spice, capacitance extraction and
 row follow on the extracted core at tt, ss_cold and ff_hot. Its whole run in
 the CI run above ended SIGNOFF PASS, with X_FB within 263 to 386 uV of Y. The
