@@ -16,10 +16,11 @@ xcm2 zm2 vbpc sm2 vdd sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.6
 
 * mn1 to mn4
 * MN1 and MN2 give half of the offset and of the noise. Their gates load the
-* op-amp's output, which sets the second pole with 50 pF on x, so the area
-* is bought with a low w/l rather than a large gate.
-xmn1 x g s vss sg13_hv_nmos w=14u l=10u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ w/l 1.4, gm/i near 7
-xmn2 zp g s vss sg13_hv_nmos w=14u l=10u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ matched to mn1
+* op-amp's output and set the second pole with 50 pF on x, and their
+* gate-source voltage sets g, which must stay below the op-amp pair's source
+* with an input at 0.95 V at ss_cold.
+xmn1 x g s vss sg13_hv_nmos w=20u l=14u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ w/l 1.4 for headroom at an input of 0.95 V, 280 um2 for offset
+xmn2 zp g s vss sg13_hv_nmos w=20u l=14u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matched to mn1
 xmn3 zm1 vb34 s vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ l of 8 um holds the gain with x and z 0.6 V apart
 xmn4 zm2 vb34 s vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
