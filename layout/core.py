@@ -150,21 +150,28 @@ def resistors(cell, x, y, entries):
 SHARED = ["vss", "vdd", "vbp", "vbpc", "vbn", "vbnc", "vb34"]
 PORTS = ["y", "x", "xfb", "zp", "zm1", "zm2"]
 
-# mn1 and mn2 in 3/12 units, mn3 and mn4 in 8/8 units, one palindrome
-mn1 = ("n", 3, 12, "x", "g", "s")
-mn2 = ("n", 3, 12, "zp", "g", "s")
+# mn1 and mn2 in 3.5/10 units, mn3 and mn4 in 8/8 units, one palindrome
+mn1 = ("n", 3.5, 10, "x", "g", "s")
+mn2 = ("n", 3.5, 10, "zp", "g", "s")
 mn3 = ("n", 8, 8, "zm1", "vb34", "s")
 mn4 = ("n", 8, 8, "zm2", "vb34", "s")
-mn_dummy = ("n", 3, 12, "vss", "vss", "vss")
+mn_dummy = ("n", 3.5, 10, "vss", "vss", "vss")
 half_mirror = [("tap", "vss"), mn_dummy, mn1, ("tap", "vss"), mn2, mn3, ("tap", "vss"),
                mn1, mn2, ("tap", "vss"), mn4]
-mirror_row = half_mirror + half_mirror[::-1]
+# tail cascode in 8/2 units at both ends of the row
+cascode = repeat(3, ("n", 8, 2, "s", "vbnc", "ctail"))
+mirror_row = [("tap", "vss")] + cascode + half_mirror + half_mirror[::-1] + cascode + [("tap", "vss")]
 
-# 4 i_b tail in 13/16 units, its cascode in 12/2 units
-cascode_pair = repeat(2, ("n", 12, 2, "s", "vbnc", "ctail"))
-tail_pair = repeat(2, ("n", 13, 16, "ctail", "vbn", "vss"))
-tail_row = ([("tap", "vss")] + cascode_pair + [("tap", "vss")] + cascode_pair
-            + 4 * ([("tap", "vss")] + tail_pair) + [("tap", "vss")])
+# 4 i_b tail as four series devices in 13/4 units, abcd dcba repeated, so
+# the four share one centroid
+tail1 = ("n", 13, 4, "ctail", "vbn", "t1")
+tail2 = ("n", 13, 4, "t1", "vbn", "t2")
+tail3 = ("n", 13, 4, "t2", "vbn", "t3")
+tail4 = ("n", 13, 4, "t3", "vbn", "vss")
+tail_group = [tail1, tail2, tail3, tail4]
+tail_row = [("tap", "vss")]
+for group in 4 * [tail_group, tail_group[::-1]]:
+    tail_row += group + [("tap", "vss")]
 
 # op-amp load and its cascodes, each in 4 um units
 load1 = ("n", 4, 16, "low", "mir", "l1")
