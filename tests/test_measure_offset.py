@@ -22,6 +22,18 @@ def test_cover_refers_the_offset_and_span_to_the_input(tmp_path):
     assert found["cover_pct"] == [pytest.approx(-100 * 7 / 33.075, abs=1e-4)]
 
 
+@pytest.mark.parametrize("level, expected", [("-0.2", -200), ("0.35", 350)])
+def test_load_level_is_the_mean_against_vmid(tmp_path, level, expected):
+    found, errors = spice.measure(COVER, tmp_path, level=level, vos="30m")
+    assert not errors
+    assert found["load_level_mv"] == [pytest.approx(expected, abs=1e-3)]
+
+
+def test_load_level_without_vmid_fails(tmp_path):
+    found, errors = spice.measure(COVER, tmp_path, edits=[("vmid vmid 0 1.65", "vmid vother 0 1.65")])
+    assert errors and "load_level_mv" not in found
+
+
 def test_cover_without_trim_loads_fails(tmp_path):
     found, errors = spice.measure(COVER, tmp_path, edits=[("bp lp 0", "bp lq 0")])
     assert errors and "cover_pct" not in found

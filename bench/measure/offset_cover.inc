@@ -10,6 +10,10 @@ op
 let centre = v(xdut.lp) - v(xdut.lm)
 set centre = "$&centre"
 
+* mean level of the two loads against vmid, where the z outputs must stay saturated
+let load_level_mv = 500*(v(xdut.lp) + v(xdut.lm)) - 1000*v(vmid)
+print load_level_mv
+
 * share of half the span that the search must cover, positive above the centre code
 let cover_pct = -100*$centre/$half_span
 print cover_pct
