@@ -150,12 +150,12 @@ def resistors(cell, x, y, entries):
 SHARED = ["vss", "vdd", "vbp", "vbpc", "vbn", "vbnc", "vb34"]
 PORTS = ["y", "x", "xfb", "zp", "zm1", "zm2"]
 
-# mn1 and mn2 in 3.5/10 units, mn3 and mn4 in 8/8 units, one palindrome
-mn1 = ("n", 3.5, 10, "x", "g", "s")
-mn2 = ("n", 3.5, 10, "zp", "g", "s")
+# mn1 and mn2 in 5/14 units, mn3 and mn4 in 8/8 units, one palindrome
+mn1 = ("n", 5, 14, "x", "g", "s")
+mn2 = ("n", 5, 14, "zp", "g", "s")
 mn3 = ("n", 8, 8, "zm1", "vb34", "s")
 mn4 = ("n", 8, 8, "zm2", "vb34", "s")
-mn_dummy = ("n", 3.5, 10, "vss", "vss", "vss")
+mn_dummy = ("n", 5, 14, "vss", "vss", "vss")
 half_mirror = [("tap", "vss"), mn_dummy, mn1, ("tap", "vss"), mn2, mn3, ("tap", "vss"),
                mn1, mn2, ("tap", "vss"), mn4]
 # tail cascode in 8/2 units at both ends of the row
@@ -230,16 +230,16 @@ def conveyor(cell, bus):
     # Both plates are reached above the pair's channel, so the x and comp
     # links pass over none of the op-amp's tracks.
     cap_left = max(widths[-2:]) + 4.0
-    pcell(cell, "cmim", {"w": "60u", "l": "60u"}, cap_left, base + 0.6)
+    pcell(cell, "cmim", {"w": "66u", "l": "66u"}, cap_left, base + 0.6)
     cap_comp, cap_x = y + 2.0, y + 6.0
-    assert cap_x + 1.0 < base + 60.6
+    assert cap_x + 1.0 < base + 66.6
     box(cell, "topmetal1", -6.0, cap_x - 1.0, cap_left + 1.4, cap_x + 1.0)
     box(cell, "topvia1", -5.21, cap_x - 0.21, -4.79, cap_x + 0.21)
     box(cell, "m5", -5.5, cap_x - 0.5, -4.5, cap_x + 0.5)
     box(cell, "m5", -2.0, cap_comp - 1.0, cap_left + 0.4, cap_comp + 1.0)
 
     # degeneration strips right of the capacitor
-    pins, top = resistors(cell, cap_left + 65.0, base + 2.0, degeneration)
+    pins, top = resistors(cell, cap_left + 71.0, base + 2.0, degeneration)
     y = channel(cell, pins, top, tracks)
 
     order = [net for net in SHARED + PORTS + ["comp"] if net in tracks or net == "comp"]
