@@ -311,7 +311,7 @@ Layout
    The core: two conveyors mirrored about R_X.
 
 The core, two conveyors and R_X, is drawn by layout/core.py from the kit's
-PCells and measures 515.6 by 158.0 um (81,448 um2). It is DRC and LVS clean,
+PCells and measures 585.8 by 158.0 um (92,545 um2). It is DRC and LVS clean,
 and its capacitance extraction stands in for its schematic in every bench
 that includes it. The bias, transmission gates, trim DACs, comparator, level
 shifters and controller are not drawn yet.

@@ -365,12 +365,13 @@ runt pulses.
 The core is drawn by [layout/core.py](layout/core.py), which places the kit's
 PCells and types out every wire as straight Metal2 stubs, Metal3 tracks and
 Metal4 spines. Conveyor A is on the left and conveyor B is its mirror image
-about a vertical axis through R_X, and the whole core measures 515.6 by 158.0
-um (81,448 um2). From the bottom, each conveyor holds MN1 to MN4 with the
+about a vertical axis through R_X, and the whole core measures 585.8 by 158.0
+um (92,545 um2). From the bottom, each conveyor holds MN1 to MN4 with the
 current amplifier's tail cascode at the ends of their row, the tail's four
-series devices, the op-amp load with its cascodes, and the I_B sources. Above
-them, the cascodes with the op-amp tail and the op-amp input pair, in its own
-well on the tail node, stand beside the 60 um Miller capacitor and the op-amp's
+series devices, the op-amp load with its cascodes, and the I_B sources. The
+MN1 to MN4 row is the widest and sets the core's width. Above these rows,
+the cascodes with the op-amp tail and the op-amp input pair, in its own
+well on the tail node, stand beside the 66 um Miller capacitor and the op-amp's
 eight degeneration strips. The shared bias lines, VDD and VSS run along the
 bottom edge, and each conveyor's own nets come down a column of spines on its
 outer side.
@@ -380,7 +381,7 @@ outer side.
 | op-amp input pair | 4 of 10/2 um each | ABBA ABBA, one dummy at each end, well on the tail |
 | op-amp load | 2 of 4/16 um and 2 of 4/1 um each | ABBA for the lower pair and the cascodes, dummies at the ends |
 | op-amp degeneration | two rhigh of 1 by 67.6 um for each side of the pair and of the load | ABBA for the pair's sides and for the load's, the two strips of a side joined at their lower ends, one dummy at each end of the array |
-| MN1 to MN4 | 4 of 3.5/10 um for MN1 and MN2, 2 of 8/8 um for MN3 and MN4 | mirrored about the row centre, dummies at the ends |
+| MN1 to MN4 | 4 of 5/14 um for MN1 and MN2, 2 of 8/8 um for MN3 and MN4 | mirrored about the row centre, dummies of 5/14 um at the ends |
 | I_B sources | 2.5/10 um units, 8 for the X branch (two series halves of four), 2 for each output | mirrored about the row centre, dummies at the ends |
 | current amplifier tail | 8 of 13/4 um for each of the four series devices, their internal nodes on their own tracks | ABCD DCBA four times (xtail1 to xtail4), one centroid for the four, a substrate tie after every four fingers |
 | tail cascode | 6 of 8/2 um | three at each end of the MN1 to MN4 row |
@@ -393,7 +394,7 @@ alone: DRC in the kit's KLayout deck, LVS against ip/core.spice, capacitance
 extraction and row follow on the extracted core at tt, ss_cold and ff_hot. Its
 whole run in the CI run above ended SIGNOFF PASS, with X_FB within 263 to 386
 uV of Y. The present layout (`signoff run -j 2 signoff/core.toml`, commit
-7516290, 2026-12-25) ended SIGNOFF PASS as well, with X_FB within 233 to 384 uV
+a9437e2, 2026-12-25) ended SIGNOFF PASS as well, with X_FB within 229 to 380 uV
 of Y over the three corners. The same extraction replaces the core's schematic
 in every bench of signoff/libpima.toml.
 
