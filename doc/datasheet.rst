@@ -212,6 +212,36 @@ before EN falls). With a voltage sensor attached, any setting but CM alone
 leaves the inputs at high impedance, so the sensor is never tied to VCM, and
 VM alone selects voltage mode once the trim ends.
 
+Offset and temperature
+----------------------
+
+The trim runs once, at each rise of EN, and holds its code until the next.
+Before the trim the input offset lay within 8.2 mV at tt, 17.9 mV at ss_cold
+and 3.4 mV at ff_hot on the 20 samples of each corner, and the trim's span
+covers its mean and 4.5 sigma at every corner (row offset_cover). After a trim at 27 C the offset moves by at most
+0.027 mV/K towards -40 C and 0.019 mV/K towards 85 C, and it stays within
+1.97 mV over the whole temperature range (row offset_drift, 20 samples at
+each of the three corners' process and supplies, in the run named under the
+characteristics table). The 4 mV limit therefore holds across -40 to 85 C
+without a new trim. To hold 1.5 mV, trim again (EN low for one clock cycle,
+then high) when the die temperature has moved more than about 30 K from that
+of the last trim.
+
+Current-mode sources
+--------------------
+
+In current mode the source's capacitance loads X. With 10 MOhm and up to
+50 pF on each input pin the conveyor loop keeps at least 54.7 degrees of
+phase margin and the current gain at 10 kHz stays within 1.3 % of -2 at every
+corner (rows loop_pm_source and cm_gain_source). With 100 pF the margin falls
+to 39.4 degrees at ff_hot and the gain at 10 kHz is 2.3 % high at ss_cold
+(benches loop and cm_ac at cpin=100p, extracted core, commit 38f0c18,
+2026-12-25), so 50 pF is the largest source capacitance for which the
+characteristics hold. The current gain into held outputs rises above its DC
+value before it falls: by 1.0 to 1.9 dB with 2 pF on each pin, 1.6 to 3.7 dB
+with 50 pF and 2.4 to 5.1 dB with 100 pF, over the three corners (one-off
+AC sweep of bench cm_ac's deck, extracted core, same commit).
+
 Electrical characteristics
 --------------------------
 
@@ -244,28 +274,28 @@ Crossings of the ranges.
      - Run
    * - Transconductance
      - tt, 3.3 V, -40 C
-     - 4.321 uA/V
+     - 4.298 uA/V
      - signoff sim of bench vm_dc at tt with the temperature at -40, 27 and
-       85 C, extracted core, no mismatch, commit daecfe4, 2026-12-25
+       85 C, extracted core, no mismatch, commit 38f0c18, 2026-12-25
    * - Transconductance
      - tt, 3.3 V, 85 C
-     - 5.715 uA/V
+     - 5.700 uA/V
      - the same run
    * - Temperature coefficient of the transconductance
      - tt, 3.3 V, -40 to 85 C
-     - 0.22 %/K of 5.008 uA/V at 27 C (0.20 %/K below 27 C, 0.24 %/K above)
+     - 0.22 %/K of 4.995 uA/V at 27 C (0.21 %/K below 27 C, 0.24 %/K above)
      - the same run
    * - Transconductance over the crossings
      - from ss, 3.0 V, -40 C, typical passives, to ff, 3.0 V, 85 C, bcs
        passives
-     - 4.31 to 7.57 uA/V
-     - bench vm_dc in make crossings, extracted core, no mismatch, commit
-       cb4aa3d, 2026-12-24
+     - 4.29 to 7.55 uA/V
+     - bench vm_dc at the crossings, extracted core, no mismatch, commit
+       38f0c18, 2026-12-25
    * - Largest trim step
      - ss, 3.0 V, -40 C, typical passives
-     - 1.197 mV
-     - bench trim_dac in make crossings, extracted core, no mismatch,
-       commit cb4aa3d, 2026-12-24
+     - 1.210 mV
+     - bench trim_dac at the crossings, extracted core, no mismatch,
+       commit 38f0c18, 2026-12-25
 
 Typical curves
 --------------
@@ -276,12 +306,10 @@ The model's curves come from one run of make model-sweeps at commit 510d570
 .. figure:: datasheet/gm_frequency.png
 
    Voltage-mode transconductance against frequency with the outputs held at
-   VMID, from the Verilog-A model with the parameters of each corner (make
-   model-sweeps). The rise above 100 kHz is the zero of the Miller capacitor,
-   whose current reaches the Z outputs. Into 100 kOhm and 10 pF the load's
-   pole takes most of it away, and the -3 dB bandwidth in the table above is
-   taken on the transistors. The model's peaking was not compared with the
-   transistors.
+   VMID, from bench vm_gm on the extracted core in the run named under the
+   table above. It does not rise above its DC value at any corner (row
+   gm_peaking), because the conveyor loop closes below the zero that the
+   compensation current makes at X.
 
 .. figure:: datasheet/current_gain_frequency.png
 

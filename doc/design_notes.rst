@@ -666,6 +666,36 @@ thermal), the degeneration resistors 15 %, the X-branch source 10 %, the
 tail 8 % and MN3 and MN4 7 %. The resistors' share is the price of gm_a near
 2/R_X, which the flat transconductance needs.
 
+Tail ratio and the trim loads' level
+------------------------------------
+
+The first resized tail, one 104u/16u device mirrored from the 2u/4u IREF
+diode at the same w/l, carried 13 % more than 4 I_B, because the ratio of two
+devices of different length does not hold. The Z outputs then sank about
+0.8 uA in the trim state, and the 1 MOhm loads sat 0.73 V below VMID at tt
+(one-off DC deck, schematic), where a code step across the loads fell to
+0.9 mV at ss_cold against 12.5 mV before (design review, Z1). A 26u/4u tail
+put them back within 0.12 V, and the tail is now four series devices of
+104u/4u, the diode's length, with the same area as the long device. The pMOS
+reference of the I_B line is drawn at the sources' size (5u/10u) for the
+same reason. The loads now sit 50, 100 and 18 mV below VMID at tt, ss_cold
+and ff_hot without mismatch.
+
+Headroom at the low end of the input range
+------------------------------------------
+
+MN1 and MN2 at 12u/12u ran at twice the density of MN3 and raised g, so with
+an input at 0.95 V at ss_cold the op-amp's output-side pair device kept only
+29 to 41 mV and X_FB missed Y by 7.75 mV, and THD at 1.2 V common mode fell
+to -40.5 dB at ss_cold and -29.7 dB at the crossing ss_cold_rbcs (bench
+vm_thd, schematic, and design review Z2). Lowering the common source by a
+denser MN3 replica alone took the tail cascode to 64 mV at ff_hot and moved
+the current gain with 50 pF at 10 kHz to -1.954 there. MN1 and MN2 are now
+20u/14u and the replica runs at half MN3's density: 127 mV left at ss_cold,
+THD at 1.2 V -68.9 dB at ss_cold and -56.0 dB at ss_cold_rbcs, and the gain
+-2.006 at ff_hot (one-off decks and bench vm_thd, schematic). The larger gate
+needed Cc of 6.5 pF to keep 57.5 degrees with 50 pF on each pin at ff_hot.
+
 Model fit of the new response
 -----------------------------
 

@@ -140,7 +140,8 @@ the run named under Coverage. A finding is closed only where that run shows it.
        other output is reset by EN.
      - Row modes_power_up_pin: CM selected and the clock held for five cycles
        after the supply ramp, EN rising while the clock is held, then trim and
-       CURR, 11.6 mV against 50 (bench modes_curr, tt, schematic, 2026-12-24, commit b224ca1). Row
+       CURR, 11.6 mV against 50 (bench modes_curr, tt, schematic,
+       2026-12-24, commit b224ca1). Row
        logic_reset: no output unknown after EN falls, with the clock held
        and each setting of the mode pins (bench logic, signoff sim at commit
        71de257, 2026-12-25).
@@ -153,7 +154,8 @@ the run named under Coverage. A finding is closed only where that run shows it.
        where the clamps follow the pins.
      - Rows modes_curr_park_pin and modes_park_curr_pin: 2.2 and 13.7 mV
        against 50, and rows modes_curr_park_vcm and modes_park_curr_vcm: 0.46
-       and 0.19 pC against 2 (bench modes_curr, tt, schematic, 2026-12-24, commit b224ca1).
+       and 0.19 pC against 2 (bench modes_curr, tt, schematic,
+       2026-12-24, commit b224ca1).
    * - R13
      - EN falling reset every switch target at once, so in VOLT S1 opened and
        S2 closed on the same event, and in CURR S5 and S6, S3 and S4 and the
@@ -169,9 +171,11 @@ the run named under Coverage. A finding is closed only where that run shows it.
      - Row modes_en_low_gap: 37498 ns from S1 opening to S2 closing after EN
        rises again, and rows modes_volt_en_low_vcm and
        modes_volt_en_high_vcm: 0.0000004 and 0.024 pC against 0.1
-       (bench modes_volt, tt, schematic, 2026-12-24, commit b224ca1). In CURR, rows modes_curr_en_low_vcm and
+       (bench modes_volt, tt, schematic, 2026-12-24, commit b224ca1). In
+       CURR, rows modes_curr_en_low_vcm and
        modes_curr_en_high_vcm: 0.55 and 1.12 pC against 2, and row
-       modes_retrim_pin: 2.3 mV against 50 (bench modes_retrim, tt, schematic, 2026-12-24, commit b224ca1).
+       modes_retrim_pin: 2.3 mV against 50 (bench modes_retrim, tt,
+       schematic, 2026-12-24, commit b224ca1).
        The switching rule waits for an independent review (pending).
    * - R14
      - The modes bench judged the mean VCM current over 40 us, which hides a
@@ -187,7 +191,8 @@ the run named under Coverage. A finding is closed only where that run shows it.
        rows failed at -1.9 ns against at least 2500, and the charge rows
        passed, since an overlap of a few ns moves no more charge than a clean
        change (see the design notes). Clean, the gaps are 4998 ns and the
-       voltage-mode charges at most 0.034 pC (bench modes_volt, tt, schematic, 2026-12-24, commit b224ca1).
+       voltage-mode charges at most 0.034 pC (bench modes_volt, tt,
+       schematic, 2026-12-24, commit b224ca1).
    * - R15
      - The op-amp's cascoded mirror load stacked two nMOS gate-source
        voltages on the pair's diode side, so with an input below about 1.0 V
@@ -587,8 +592,10 @@ Review of the third landing
 
 The landing of commit 9378c10 was read as built and simulated outside the
 project on new mismatch draws and at conditions that no bench ran. Findings
-R18 to R21 concern the conveyor's sizes and compensation and are taken by its
-redesign, so no run of this landing covers them yet.
+R18 to R21 concern the conveyor's sizes and compensation and were taken by its
+redesign, which was reviewed in turn (Review of the conveyor's redesign,
+below). Their figures come from the clean-clone CI run at commit 38f0c18
+(2026-12-25), extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -605,26 +612,50 @@ redesign, so no run of this landing covers them yet.
        3 sigma of cover instead of 4.5.
      - serious
      - Size the current amplifier's sources and mirrors and the op-amp's
-       load for abs(mean) + 4.5 sigma inside half the span.
-     - Open, with the conveyor's redesign.
+       load for abs(mean) + 4.5 sigma inside half the span. The offset was
+       broken down by device (design notes, Untrimmed offset by device):
+       MN1 and MN2 gave 48 %, the 4 I_B tail 28 % and MN3 and MN4 12 %. They
+       are now 20u/14u, four series 104u/4u and 16u/8u, the pMOS sources and
+       cascodes have four times their area, and the op-amp's load is 8u/16u
+       with 200 kOhm of degeneration.
+     - Row offset_cover (mean and 3 sigma of 20 samples inside 66.7 % of
+       half the span, so abs(mean) + 4.5 sigma stays inside it): -38.5
+       to 35.3 % at tt, -41.4 to 38.1 % at ss_cold and -37.0 to 33.0 %
+       at ff_hot.
+       Closed.
    * - R19
      - A trim at 27 C leaves up to 4.05 mV at -40 C, because the untrimmed
        offset moves faster with temperature than the trim's step.
      - serious
      - The same resizing, and the drift stated in the datasheet.
-     - Open, with the conveyor's redesign.
+     - Row offset_drift (a search by the controller's rule at 27 C, the
+       offset read at -40 and 85 C, 20 samples at each corner's process and
+       supplies): worst 1.47 mV at tt, 1.97 mV at ss_cold and 1.19 mV at
+       ff_hot. Closed.
    * - R20
      - The transconductance into held outputs peaks by 7.5 dB near 0.94 MHz
        at tt, and row bandwidth reads the rise.
      - serious
      - Compensation that keeps the Miller current out of the Z outputs.
-     - Open, with the conveyor's redesign (pending conveyor_compensation).
+       Cascode compensation alone kept the peaking (6.9 dB at tt), because
+       the zero of the current at X and the loop's crossing both scale with
+       Cc. The op-amp's pair is degenerated by 200 kOhm of rhigh a side, so
+       the loop closes below that zero at every corner.
+     - Row gm_peaking (bench vm_gm, outputs held at VMID): 0 dB at every
+       corner. Row
+       bandwidth: 66.3 to 81.7 kHz, with the transconductance's own -3
+       dB point at 99.9 to 118.9 kHz. Closed.
    * - R21
      - With 20 pF on each input pin the current-mode loop has 33 to 40
        degrees of phase margin.
      - serious
-     - Compensation that holds with the pin capacitance.
-     - Open, with the conveyor's redesign.
+     - Compensation that holds with the pin capacitance: cascode
+       compensation from X to the source of the op-amp's output cascode,
+       6.5 pF.
+     - Rows loop_pm_source (bench loop with 50 pF on each pin): 54.7
+       degrees at ff_hot, 69.1 at tt and 76.5 at ss_cold; and
+       cm_gain_source (bench cm_ac, 10 kHz, 50 pF): -2.021 at tt, -2.025
+       at ss_cold and -2.007 at ff_hot. Closed.
    * - R22
      - The clock's level shifter toggles the comparator's latch at 100 kHz
        through VOLT and CURR, beside 1 MOhm nodes and the current outputs.
@@ -855,3 +886,73 @@ cmp_en high, 11 times a trim, with no edge after DONE.
        falling edge in TRIM leaves a strobe low pulse of 0.5 ns to 2 us on the
        3.3 V side, which only resets the comparator's latch.
      - Open, with S7.
+
+Review of the conveyor's redesign
+---------------------------------
+
+The redesign of the conveyor for R18 to R21 (commit eafd9d8: cascode
+compensation from X to the source of the op-amp's output cascode in place of
+Miller compensation to g through a triode nulling device, the op-amp's pair
+and load degenerated by 200 kOhm of rhigh a side, a larger current amplifier,
+and the bias without its nulling output) was read against the specification
+and the plan by a reviewer who had no part in it. The reviewer ran the
+project's benches and one-off decks on the schematics at the three corners
+and at the crossings, with a Middlebrook injection at X_FB beside the loop
+bench, and made no extracted run, no trim or mode bench and no CMRR run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Finding
+     - Status
+   * - Z1
+     - Serious. In the trim state the outputs sat at 0.916 V at tt and
+       0.776 V at ss_cold against VMID, where one code step moved the trim
+       loads by 0.886 mV against 12.5 mV before the change. The 104u/16u tail,
+       mirrored from the 2u/4u IREF diode, carried 13 % more than 4 I_B.
+     - The tail is four series devices of 104u/4u, the diode's length, and
+       the pMOS reference of the I_B line has the sources' size (commit
+       9c610e3). New row trim_load_level holds the loads' level at code 32
+       within 500 mV of VMID on every sample; at ss_cold a code step across
+       the loads is 13.7 mV with the loads 0.1 V low, 12.5 mV at 0.5 V low
+       and 3.9 mV at 0.72 V low (one-off deck, schematic).
+   * - Z2
+     - Serious. THD at 1.2 V common mode fell to -29.7 dB at ss_cold_rbcs
+       and -37.7 dB at ss_cold_typ, because MN1 and MN2 at 12u/12u raised g
+       to within 41 mV of the op-amp pair's source with an input at 0.95 V.
+     - MN1 and MN2 are 20u/14u, and the MN3 replica in the bias runs at half
+       MN3's density, so the common source sits a little lower (commits
+       9c610e3 and d0dd840): 127 mV left at ss_cold, THD at 1.2 V -56.0 dB at
+       ss_cold_rbcs and -71.0 dB at ss_cold_typ (bench vm_thd, schematic).
+       The crossings as a whole are listed as not run (crossings_redesign).
+   * - Z3
+     - Serious, by reading. layout/core.py still drew the old core.
+     - Redrawn for each change of the netlist (commits 1a89c9b, 7516290 and
+       a9437e2). signoff/core.toml ends SIGNOFF PASS at a9437e2.
+   * - Z4
+     - Minor. With 100 pF on each input pin the loop keeps 45.9 degrees at
+       ff_hot and the 10 kHz current gain is 1.37 % off at ss_cold; with
+       200 pF the gain leaves the 2 % band and the loop rings.
+     - The datasheet gives 50 pF as the source capacitance for which the
+       rows hold and states the 100 pF figures.
+   * - Z5
+     - Minor. The current gain into held outputs peaks by 2.2 to 3.3 dB with
+       50 pF on each pin and 2.8 to 3.1 dB with 2 pF, and no row sees it.
+     - Stated in the datasheet. No row.
+   * - Z6
+     - Budget. With Y at 1.75 V at ss_cold the degeneration drops 0.17 V and
+       the op-amp's tail device keeps 0.273 V, and the op-amp's current falls
+       by 13 %.
+     - No change. THD at 1.5 V common mode is -72.0 dB at ss_cold (bench
+       vm_thd, schematic).
+
+Found sound by the same runs: the loop's margin in both modes and with 2 to
+50 pF on each pin (60.2 degrees or more), the current gain with 50 pF at
+10 kHz, the flat transconductance at every corner, THD at 1.35 and 1.5 V,
+the offset's cover and drift, start-up (14.5 to 22.1 us), a 0.55 V step on Y
+at ss_cold settling to 5 mV in 11.4 to 13.9 us with the compensation node
+peaking at 0.48 V, a 16-code trim step settled to 99.7 % within 5 us, and a
+supply current of 34.1 uA at tt. The figures of Z1 to Z5 are of the netlists
+of commit eafd9d8; the sound cases were not run again after the fixes.

@@ -82,7 +82,7 @@ symmetrically over +-0.5 V, and sets both trim DACs, fed from the bias, to
 code 0 and code 63 with their outputs at 1.35 V. model/blocks_ac.sp drives the
 core differentially in volt and with 0.5 uA sources of 10 MOhm and 2 pF into X
 in curr, from 100 Hz to 10 MHz, and reads the output capacitance at 1 MHz. The
-fit of H(s) runs to 5 MHz and must stay within 15% of the response, with every
+fit of H(s) runs to 1 MHz and must stay within 15% of the response, with every
 pole in the left half plane. model/extract.py turns the runs into the
 parameters. The values below are from the bench model runs listed under
 Agreement.
@@ -102,84 +102,84 @@ Agreement.
      - 262.48
    * - alpha_A, alpha_B
      - X difference over the Y step of each conveyor
-     - 0.99967
-     - 0.9997
-     - 0.99962
+     - 0.99969
+     - 0.99968
+     - 0.99961
    * - k_PA, k_PB
      - Z_P current over X current, the other conveyor's Y swept
-     - 1.0052
-     - 1.0034
-     - 1.0061
+     - 1.0019
+     - 1.0013
+     - 1.0022
    * - k_M1A, k_M1B
      - Z_M1 current over X current, as k_P
-     - -1.0023
-     - -1.0015
-     - -0.99845
+     - -1.0007
+     - -1.0006
+     - -0.9898
    * - g_PA, g_PB (nS)
      - Z_P current beyond k_P times the X current, per volt at X
-     - 78.6
-     - 99.3
-     - 63.0
+     - 28.2
+     - 36.1
+     - 22.8
    * - g_M1A, g_M1B (nS)
      - the same for Z_M1
-     - -40.9
-     - -51.5
-     - -32.7
+     - -14.8
+     - -18.8
+     - -11.8
    * - I_OP0, I_OM0 (nA)
      - output currents at zero X current
-     - 478
-     - 523
-     - 454
+     - 30
+     - 11
+     - 55
    * - c_3 (1/V^2)
      - cubic fit of the symmetric core sweep, c_2 below 1e-8
-     - 0.0040
-     - 0.0071
-     - 0.0026
+     - 0.0015
+     - 0.0030
+     - -0.0017
    * - r_o (MOhm)
      - Z_P of one conveyor beside Z_M1 of the other, each moved 50 mV
-     - 9.51
-     - 7.05
-     - 12.18
+     - 23.69
+     - 17.23
+     - 30.33
    * - r_in (Ohm)
      - X voltage over the input current in curr
-     - 28.9
-     - 26.0
-     - 30.6
+     - 35.4
+     - 44.0
+     - 36.6
    * - dominant pole, volt (kHz)
      - fit of the volt response
-     - 207.2
-     - 211.5
-     - 175.2
+     - 62.6
+     - 45.7
+     - 85.7
    * - zero, volt (kHz)
-     - fit of the volt response, the Miller capacitor's current at X
-     - 86.5
-     - 58.5
-     - 124.5
+     - fit of the volt response, the compensation current at X
+     - 106.8
+     - 71.6
+     - 165.7
    * - dominant pole, curr (kHz)
      - fit of the curr response
-     - 440.1
-     - 315.2
-     - 563.4
+     - 66.6
+     - 45.2
+     - 100.4
    * - zero, curr (kHz)
      - fit of the curr response
-     - 159.2
-     - 150.2
-     - 159.0
+     - 63.4
+     - 43.8
+     - 92.8
    * - trim step (mV)
      - DAC units u_A and u_B, code 0 to 63, through k, alpha, g and R_X
-     - 1.0513
-     - 1.4894
-     - 0.70539
+     - 1.0592
+     - 1.51
+     - 0.7082
    * - trim span (mV)
      - 63 steps
-     - 66.23
-     - 93.83
-     - 44.44
+     - 66.73
+     - 95.13
+     - 44.62
    * - core span error (%)
      - largest departure from a straight line over +-0.5 V, from which c_2 and c_3 are fitted
-     - 0.100
-     - 0.179
-     - 0.065
+     - 0.039
+     - 0.076
+     - 0.042
 
 Every run leaves the model cards (pima_model.spice), the compiled model
 (pima.osdi) and the logs of the block decks in its folder under
@@ -194,8 +194,9 @@ which is the circuit of bench vm_dc: inputs at 1.35 V through 1 kOhm, inp
 swept 50 mV either way, code 32, outputs into 100 kOhm and 10 pF to vmid. The
 offsets are taken at zero input from the same sweeps. The bandwidth and
 current gain of the transistors are from benches vm_ac and cm_dc, the model's
-bandwidth from make model-sweeps. All were run on the tree of commit 324aaa6
-on 2026-12-25, without mismatch.
+bandwidth from make model-sweeps. All come from the clean-clone CI run at
+commit 38f0c18 (2026-12-25), without mismatch, and the sweeps from make
+model-sweeps on the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -205,56 +206,54 @@ on 2026-12-25, without mismatch.
      - ss_cold
      - ff_hot
    * - transconductance, model (uA/V)
-     - 5.0195
-     - 3.4695
-     - 7.6196
+     - 5.0007
+     - 3.4454
+     - 7.5786
    * - transconductance, transistors (uA/V)
-     - 5.0083
-     - 3.4595
-     - 7.6059
+     - 4.9948
+     - 3.4395
+     - 7.5707
    * - model against transistors, row model_gm (%)
-     - 0.223
-     - 0.289
-     - 0.180
+     - 0.117
+     - 0.170
+     - 0.104
    * - offset at code 32, model (mV)
-     - -0.527
-     - -0.746
-     - -0.353
+     - -0.530
+     - -0.755
+     - -0.354
    * - offset at code 32, transistors (mV)
-     - -0.526
-     - -0.745
-     - -0.353
+     - -0.529
+     - -0.755
+     - -0.354
    * - current gain, model (A/A)
-     - -2.0075
-     - -2.0049
-     - -2.0046
+     - -2.0025
+     - -2.0018
+     - -1.9920
    * - current gain, transistors, bench cm_dc (A/A)
-     - -2.0071
-     - -2.0042
-     - -2.0039
+     - -2.0023
+     - -2.0015
+     - -1.9906
    * - -3 dB bandwidth into 100 kOhm and 10 pF, model (kHz)
-     - 471.8
-     - 763.2
-     - 238.8
+     - 74.3
+     - 67.4
+     - 83.0
    * - the same, transistors, bench vm_ac (kHz)
-     - 483.1
-     - 798.8
-     - 239.8
+     - 73.3
+     - 66.3
+     - 81.7
    * - trim step, model (mV)
-     - 1.0513
-     - 1.4894
-     - 0.70539
+     - 1.0592
+     - 1.5100
+     - 0.70820
    * - bench model run time (s)
-     - 85
-     - 80
-     - 66
+     - 69
+     - 77
+     - 54
 
-The transistors' largest step of bench trim_dac at tt is 1.0511 mV and its
-span 66.22 mV (``signoff sim signoff/libpima.toml trim_dac --corner tt``,
-commit 324aaa6, 2026-12-25), against 1.0513 and 66.23 mV in the model, whose
-codes are exactly binary. The run times are wall
-times of one ``signoff sim`` each, with one other single-threaded ngspice run
-on the machine.
+The transistors' largest step of bench trim_dac at tt is 1.0591 mV and its
+span 66.72 mV (same CI run), against 1.0592 and 66.73 mV in the model, whose
+codes are exactly binary. The run times are wall times of bench model in that
+CI run, with the other benches sharing the machine.
 
 Sweeps
 ------
@@ -285,11 +284,9 @@ and write small CSV files into build/model/ for the datasheet's plots.
      - figure, value
      - the figures of the table below
 
-The sweeps of the three corners below were run on the cards of the bench
-model runs above (commit 324aaa6, 2026-12-25), with ``python3 model/sweeps.py
-CORNER`` after each run, as the make target does. ``make model-sweeps``
-itself then ran through at commit 950f119 (2026-12-25, 3 min 36 s for the
-three corners) and gave the same figures.
+The sweeps of the three corners below come from one ``make model-sweeps`` on
+the tree of commit 38f0c18 (2026-12-25), whose bench model runs gave the same
+parameters as the CI run above.
 
 .. list-table::
    :header-rows: 1
@@ -299,34 +296,35 @@ three corners) and gave the same figures.
      - ss_cold
      - ff_hot
    * - largest linearity error over +-0.5 V (%)
-     - 0.098
-     - 0.174
-     - 0.064
+     - 0.038
+     - 0.074
+     - 0.042
    * - trim span (mV)
-     - 66.23
-     - 93.83
-     - 44.44
+     - 66.73
+     - 95.13
+     - 44.62
    * - trim step, each code (mV)
-     - 1.0513
-     - 1.4894
-     - 0.70539
+     - 1.0592
+     - 1.5100
+     - 0.70820
    * - peak of the transconductance above its DC value (dB)
-     - 7.2 at 1 MHz
-     - 11.0 at 1.78 MHz
-     - 2.7 at 708 kHz
+     - none
+     - none
+     - none
    * - peak of the current gain above its DC value (dB)
-     - 5.4 at 562 kHz
-     - 5.2 at 708 kHz
-     - 5.3 at 501 kHz
+     - 1.5 at 1 MHz
+     - 1.0 at 1 MHz
+     - 1.9 at 891 kHz
    * - -3 dB bandwidth into 100 kOhm and 10 pF (kHz)
-     - 471.8
-     - 763.2
-     - 238.8
+     - 74.3
+     - 67.4
+     - 83.0
 
-The peaks follow the fitted responses, which rise above the zero because the
-Miller capacitor's current reaches the Z outputs. That rise offsets the pole
-of the 100 kOhm and 10 pF load at 159 kHz, so the loaded bandwidth lies well
-above it. The trim span at ff_hot falls
+The transconductance into held outputs does not rise above its DC value at
+any corner: the fitted volt response falls through a pole near 46 to 86 kHz
+and flattens from a zero near 72 to 166 kHz, where the compensation current
+at X reaches the Z copies. The current gain peaks by 1.0 to 1.9 dB near
+1 MHz with 2 pF on each pin. The trim span at ff_hot falls
 below the 63 mV of row trim_span, which holds at typical only; the trim search
 at ff_hot is held by rows offset_trimmed and trim_cycles.
 
@@ -344,7 +342,7 @@ Limits of the model
   transistors.
 - The common-mode response follows from alpha_A and alpha_B alone. The
   model's CMRR is not a figure of the design.
-- H(s) is fitted to 5 MHz. The output capacitance is that of the core's Z
+- H(s) is fitted to 1 MHz. The output capacitance is that of the core's Z
   nodes (about 80 fF per output), without the gates and wires of the analog
   top.
 - The model holds only the volt and curr states. The gates, the trim loads,

@@ -32,7 +32,8 @@ TABLE_ROWS = [
     "gm_typ", "gm_error", "modes_volt_gm", "bandwidth", "thd", "thd_cm_low", "thd_cm_high",
     "cmrr", "offset_untrimmed", "offset_trimmed", "trim_cycles", "trim_span", "trim_step",
     "comparator_offset", "current_gain", "modes_curr_gain", "loop_phase_margin", "startup",
-    "supply_current", "noise", "model_gm",
+    "supply_current", "noise", "model_gm", "gm_peaking", "loop_pm_source", "cm_gain_source",
+    "offset_cover", "offset_drift", "trim_load_level",
 ]
 
 

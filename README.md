@@ -34,14 +34,14 @@ layout.
 ## Results
 
 Not signed off. The tables below are signoff's spec/table.md of the two
-configurations from one run of `.ci/run` on a clean clone of commit c0024bb
-(2026-12-25, empty HOME, 26.2 minutes), copied as printed. signoff/core.toml
+configurations from one run of `.ci/run` on a clean clone of commit 38f0c18
+(2026-12-25, empty HOME, 38.8 minutes), copied as printed. signoff/core.toml
 ended SIGNOFF PASS, with DRC, LVS and extraction of the core passed. The run of
 signoff/libpima.toml ended SIGNOFF OPEN: every row was met but
 modes_curr_cm_en_low_pin, the usage limit of a current source left on the
 pins with CM released while EN is low, which is listed in
 [signoff/pending](signoff/pending), and the stretch row noise, which gates
-nothing. The faults check caught all four of its planted faults (130 s), and
+nothing. The faults check caught all four of its planted faults (155 s), and
 that of signoff/core.toml its one.
 
 Every bench that includes the core simulated the core's capacitance
@@ -53,86 +53,93 @@ model with the transistors, and the logic rows come from the controller's own
 testbench, reset test and flow (see "Controller verification"). Where names
 the corner, or corner and mismatch sample, of the worst figure, and Least and
 Greatest span the runs of the row: tt, ss_cold and ff_hot, with 20 mismatch
-samples at each for the offset, cycle, CMRR and strobe rows of the trim, or tt
-alone where the row says so in signoff/libpima.toml.
+samples at each for the offset, cycle, CMRR and strobe rows of the trim and
+for the rows of benches offset_cover and offset_drift, or tt alone where the
+row says so in signoff/libpima.toml.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| voltage-mode transconductance, 2/R_X with R_X = 400 kOhm | at least 4.85, at most 5.15 | 5.0083 | uA/V | tt | 5.0083 | 5.0083 | met on the schematic |
-| voltage-mode transconductance against 2/R_X, with R_X simulated at the same corner | at least -3, at most 3 | 0.689 | % | ss_cold | -0.18082 | 0.689 | met on the schematic |
-| VDD and VDDD current plus the reference current, voltage mode after trim, from a transient | at most 60 | 37.005 | uA | tt | 37.005 | 37.005 | met on the schematic |
-| voltage-mode input offset after start-up trim, extracted core | at least -4, at most 4 | 0.83946 | mV | ss_cold sample 6 | -0.76171 | 0.83946 | met on the schematic |
-| offset_trimmed_stretch | at least -1.5, at most 1.5 | 0.83946 | mV | ss_cold sample 6 | -0.76171 | 0.83946 | met on the schematic (stretch) |
-| voltage-mode input offset before trim, reported only | no limit | 16.593 | mV | tt sample 1 | -21.379 | 33.296 | measured on the schematic (stretch) |
-| clock cycles from enable to trim done, transistors with logic | at most 16 | 14.501 | cycles | tt sample 19 | 14.501 | 14.501 | met on the schematic |
-| voltage-mode DC CMRR after trim over 1.2 to 1.5 V, worst mismatch sample | at least 46 | 73.752 | dB | tt sample 8 | 73.752 | 103.36 | met on the schematic |
-| voltage-mode -3 dB bandwidth into 100 kOhm and 10 pF, extracted core | at least 50 | 239.76 | kHz | ff_hot | 239.76 | 798.76 | met on the schematic |
-| THD at 10 kHz and 0.5 V peak differential | at most -40 | -59.464 | dB | ss_cold | -62.496 | -59.464 | met on the schematic |
-| current-mode gain, outputs held at mid-supply | at least -2.04, at most -1.96 | -2.0071 | A/A | tt | -2.0071 | -2.0039 | met on the schematic |
-| input-referred noise at 10 kHz, estimated from .noise | at most 400 | 573.85 | nV/rtHz | ss_cold | 308.83 | 573.85 | missed on the schematic (stretch) |
+| voltage-mode transconductance, 2/R_X with R_X = 400 kOhm | at least 4.85, at most 5.15 | 4.9948 | uA/V | tt | 4.9948 | 4.9948 | met on the schematic |
+| voltage-mode transconductance against 2/R_X, with R_X simulated at the same corner | at least -3, at most 3 | -0.64335 | % | ff_hot | -0.64335 | 0.1076 | met on the schematic |
+| VDD and VDDD current plus the reference current, voltage mode after trim, from a transient | at most 60 | 36.422 | uA | tt | 36.422 | 36.422 | met on the schematic |
+| voltage-mode input offset after start-up trim, extracted core | at least -4, at most 4 | -1.1435 | mV | ss_cold sample 3 | -1.1435 | 0.68995 | met on the schematic |
+| offset_trimmed_stretch | at least -1.5, at most 1.5 | -1.1435 | mV | ss_cold sample 3 | -1.1435 | 0.68995 | met on the schematic (stretch) |
+| voltage-mode input offset before trim, reported only | no limit | 2.0522 | mV | tt sample 1 | -17.869 | 13.014 | measured on the schematic (stretch) |
+| clock cycles from enable to trim done, transistors with logic | at most 16 | 14.501 | cycles | ff_hot sample 7 | 14.501 | 14.501 | met on the schematic |
+| voltage-mode DC CMRR after trim over 1.2 to 1.5 V, worst mismatch sample | at least 46 | 65.796 | dB | tt sample 12 | 65.796 | 78.395 | met on the schematic |
+| voltage-mode -3 dB bandwidth into 100 kOhm and 10 pF, extracted core | at least 50 | 66.333 | kHz | ss_cold | 66.333 | 81.732 | met on the schematic |
+| THD at 10 kHz and 0.5 V peak differential | at most -40 | -63.108 | dB | ff_hot | -79.92 | -63.108 | met on the schematic |
+| current-mode gain, outputs held at mid-supply | at least -2.04, at most -1.96 | -1.9906 | A/A | ff_hot | -2.0023 | -1.9906 | met on the schematic |
+| input-referred noise at 10 kHz, estimated from .noise | at most 400 | 473.59 | nV/rtHz | ss_cold | 309.15 | 473.59 | missed on the schematic (stretch) |
 | comparator offset, input-referred, one sigma | at most 1 | 0.66393 | mV | tt, sigma of 20 samples | 0.66393 | 0.66393 | met on the schematic |
-| input-referred shift from code 0 to code 63, the +-32 mV of 64 one-millivolt codes about mid-rise | at least 63 | 66.221 | mV | tt | 66.221 | 66.221 | met on the schematic |
-| largest input-referred step between adjacent codes | at most 1.1 | 1.0511 | mV | tt | 1.0511 | 1.0511 | met on the schematic |
-| conveyor loop phase margin, both conveyors, both modes, in the whole amplifier | at least 45 | 74.952 | deg | ff_hot | 74.952 | 103.81 | met on the schematic |
-| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 17.73 | us | ss_cold | 10.446 | 17.73 | met on the schematic |
-| Verilog-A voltage-mode transconductance against the transistors at the same corner | at least -2, at most 2 | 0.28947 | % | ss_cold | 0.17965 | 0.28947 | met on the schematic |
+| input-referred shift from code 0 to code 63, the +-32 mV of 64 one-millivolt codes about mid-rise | at least 63 | 66.722 | mV | tt | 66.722 | 66.722 | met on the schematic |
+| largest input-referred step between adjacent codes | at most 1.1 | 1.0591 | mV | tt | 1.0591 | 1.0591 | met on the schematic |
+| conveyor loop phase margin, both conveyors, both modes, in the whole amplifier | at least 45 | 87.29 | deg | ff_hot | 87.29 | 89.039 | met on the schematic |
+| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 25.909 | us | ss_cold | 17.226 | 25.909 | met on the schematic |
+| Verilog-A voltage-mode transconductance against the transistors at the same corner | at least -2, at most 2 | 0.17011 | % | ss_cold | 0.10414 | 0.17011 | met on the schematic |
 | self-checking bench of the trim and mode logic around its model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2998.9 | ns | tt | 2998.9 | 2998.9 | met |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.113 | ns | tt | 0.113 | 0.113 | met |
 | router DRC, antenna and unrouted nets after the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
-| voltage-mode transconductance from a 10 kHz, 0.5 V peak signal after the start-up trim, transistors with logic | at least 4.85, at most 5.15 | 5.0145 | uA/V | tt | 5.0145 | 5.0145 | met on the schematic |
-| current-mode gain from a 10 kHz, 0.5 uA peak signal after a power-up with the clock held, transistors with logic | at least -2.04, at most -1.96 | -2.0151 | A/A | tt | -2.0151 | -2.0151 | met on the schematic |
-| charge that VCM delivers from TRIM to VOLT at the end of the start-up trim, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0039898 | pC | tt | 0.0039898 | 0.0039898 | met on the schematic |
-| larger charge that either sensor pin delivers from TRIM to VOLT at the end of the start-up trim | at most 0.1 | 0.016147 | pC | tt | 0.016147 | 0.016147 | met on the schematic |
-| charge that VCM delivers from VOLT to PARK by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.014064 | pC | tt | 0.014064 | 0.014064 | met on the schematic |
-| larger charge that either sensor pin delivers from VOLT to PARK by the mode pins | at most 0.1 | 0.0059042 | pC | tt | 0.0059042 | 0.0059042 | met on the schematic |
-| charge that VCM delivers from PARK back to VOLT by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0039767 | pC | tt | 0.0039767 | 0.0039767 | met on the schematic |
-| larger charge that either sensor pin delivers from PARK back to VOLT by the mode pins | at most 0.1 | 0.028402 | pC | tt | 0.028402 | 0.028402 | met on the schematic |
-| charge that VCM delivers when EN falls in VOLT, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 6.3563e-07 | pC | tt | 6.3563e-07 | 6.3563e-07 | met on the schematic |
-| larger charge that either sensor pin delivers when EN falls in VOLT | at most 0.1 | 0.0045675 | pC | tt | 0.0045675 | 0.0045675 | met on the schematic |
-| charge that VCM delivers when VM falls in VOLT and EN falls half a clock cycle later, before the synchroniser takes VM, so that S1 opens and S2 closes on one event | at most 0.1 | 0.01227 | pC | tt | 0.01227 | 0.01227 | met on the schematic |
-| larger charge that either sensor pin delivers when VM falls in VOLT and EN falls half a clock cycle later | at most 0.1 | 0.0030541 | pC | tt | 0.0030541 | 0.0030541 | met on the schematic |
-| time from S1's level shifter output falling through 0.5 V to S2's gate line rising through it, when VM falls in VOLT and EN falls half a clock cycle later | at least 0 | 3.2 | ns | tt | 3.2 | 3.2 | met on the schematic |
-| charge that VCM delivers when EN rises again after EN low in VOLT, until the parked set closes, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.012116 | pC | tt | 0.012116 | 0.012116 | met on the schematic |
+| voltage-mode transconductance from a 10 kHz, 0.5 V peak signal after the start-up trim, transistors with logic | at least 4.85, at most 5.15 | 4.8843 | uA/V | tt | 4.8843 | 4.8843 | met on the schematic |
+| current-mode gain from a 10 kHz, 0.5 uA peak signal after a power-up with the clock held, transistors with logic | at least -2.04, at most -1.96 | -2.0069 | A/A | tt | -2.0069 | -2.0069 | met on the schematic |
+| charge that VCM delivers from TRIM to VOLT at the end of the start-up trim, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0037891 | pC | tt | 0.0037891 | 0.0037891 | met on the schematic |
+| larger charge that either sensor pin delivers from TRIM to VOLT at the end of the start-up trim | at most 0.1 | 0.022096 | pC | tt | 0.022096 | 0.022096 | met on the schematic |
+| charge that VCM delivers from VOLT to PARK by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.022227 | pC | tt | 0.022227 | 0.022227 | met on the schematic |
+| larger charge that either sensor pin delivers from VOLT to PARK by the mode pins | at most 0.1 | 0.005912 | pC | tt | 0.005912 | 0.005912 | met on the schematic |
+| charge that VCM delivers from PARK back to VOLT by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0038115 | pC | tt | 0.0038115 | 0.0038115 | met on the schematic |
+| larger charge that either sensor pin delivers from PARK back to VOLT by the mode pins | at most 0.1 | 0.019968 | pC | tt | 0.019968 | 0.019968 | met on the schematic |
+| charge that VCM delivers when EN falls in VOLT, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 6.3123e-07 | pC | tt | 6.3123e-07 | 6.3123e-07 | met on the schematic |
+| larger charge that either sensor pin delivers when EN falls in VOLT | at most 0.1 | 0.0045634 | pC | tt | 0.0045634 | 0.0045634 | met on the schematic |
+| charge that VCM delivers when VM falls in VOLT and EN falls half a clock cycle later, before the synchroniser takes VM, so that S1 opens and S2 closes on one event | at most 0.1 | 0.018827 | pC | tt | 0.018827 | 0.018827 | met on the schematic |
+| larger charge that either sensor pin delivers when VM falls in VOLT and EN falls half a clock cycle later | at most 0.1 | 0.0036047 | pC | tt | 0.0036047 | 0.0036047 | met on the schematic |
+| time from S1's level shifter output falling through 0.5 V to S2's gate line rising through it, when VM falls in VOLT and EN falls half a clock cycle later | at least 0 | 3.1 | ns | tt | 3.1 | 3.1 | met on the schematic |
+| charge that VCM delivers when EN rises again after EN low in VOLT, until the parked set closes, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.020411 | pC | tt | 0.020411 | 0.020411 | met on the schematic |
 | larger charge that either sensor pin delivers when EN rises again after EN low in VOLT, until the parked set closes | at most 0.1 | 0.0079298 | pC | tt | 0.0079298 | 0.0079298 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from TRIM to VOLT, S2 opening and S1 closing | at least 2500 | 5002 | ns | tt | 5002 | 5002 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from VOLT to PARK by the mode pins, S1 opening and S2 closing | at least 2500 | 4994.8 | ns | tt | 4994.8 | 4994.8 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from PARK back to VOLT, S2 opening and S1 closing | at least 2500 | 4996.9 | ns | tt | 4996.9 | 4996.9 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from EN falling in VOLT, S1 opening, to S2 closing after EN rises again | at least 2500 | 37495 | ns | tt | 37495 | 37495 | met on the schematic |
-| charge that VCM delivers from TRIM to CURR at the end of the start-up trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0028106 | pC | tt | 0.0028106 | 0.0028106 | met on the schematic |
-| charge that VCM delivers from CURR to PARK by the mode pins (CM falls, VM stays low), a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.73089 | pC | tt | 0.73089 | 0.73089 | met on the schematic |
-| charge that VCM delivers from PARK back to CURR by the mode pins, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0019059 | pC | tt | 0.0019059 | 0.0019059 | met on the schematic |
-| charge that VCM delivers when EN falls in CURR with CM held, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0011206 | pC | tt | 0.0011206 | 0.0011206 | met on the schematic |
-| charge that VCM delivers when EN rises again with CM held, through reset and the first steps of the trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.00026312 | pC | tt | 0.00026312 | 0.00026312 | met on the schematic |
-| charge that VCM delivers from TRIM to CURR at the end of the retrim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 2.3278e-06 | pC | tt | 2.3278e-06 | 2.3278e-06 | met on the schematic |
-| largest input pin excursion from VCM from the end of the supply ramp, with CM selected and the clock held for five cycles, through the trim into CURR | at most 50 | 10.658 | mV | tt | 10.658 | 10.658 | met on the schematic |
-| largest input pin excursion from VCM from CURR to PARK by the mode pins | at most 50 | 2.0416 | mV | tt | 2.0416 | 2.0416 | met on the schematic |
-| largest input pin excursion from VCM from PARK back to CURR by the mode pins | at most 50 | 12.552 | mV | tt | 12.552 | 12.552 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from TRIM to VOLT, S2 opening and S1 closing | at least 2500 | 4993.6 | ns | tt | 4993.6 | 4993.6 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from VOLT to PARK by the mode pins, S1 opening and S2 closing | at least 2500 | 4995.6 | ns | tt | 4995.6 | 4995.6 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from PARK back to VOLT, S2 opening and S1 closing | at least 2500 | 4997.7 | ns | tt | 4997.7 | 4997.7 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from EN falling in VOLT, S1 opening, to S2 closing after EN rises again | at least 2500 | 37498 | ns | tt | 37498 | 37498 | met on the schematic |
+| charge that VCM delivers from TRIM to CURR at the end of the start-up trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.25733 | pC | tt | 0.25733 | 0.25733 | met on the schematic |
+| charge that VCM delivers from CURR to PARK by the mode pins (CM falls, VM stays low), a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.59714 | pC | tt | 0.59714 | 0.59714 | met on the schematic |
+| charge that VCM delivers from PARK back to CURR by the mode pins, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.25664 | pC | tt | 0.25664 | 0.25664 | met on the schematic |
+| charge that VCM delivers when EN falls in CURR with CM held, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0009711 | pC | tt | 0.0009711 | 0.0009711 | met on the schematic |
+| charge that VCM delivers when EN rises again with CM held, through reset and the first steps of the trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 6.9048e-05 | pC | tt | 6.9048e-05 | 6.9048e-05 | met on the schematic |
+| charge that VCM delivers from TRIM to CURR at the end of the retrim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 7.6651e-06 | pC | tt | 7.6651e-06 | 7.6651e-06 | met on the schematic |
+| largest input pin excursion from VCM from the end of the supply ramp, with CM selected and the clock held for five cycles, through the trim into CURR | at most 50 | 8.5756 | mV | tt | 8.5756 | 8.5756 | met on the schematic |
+| largest input pin excursion from VCM from CURR to PARK by the mode pins | at most 50 | 4.153 | mV | tt | 4.153 | 4.153 | met on the schematic |
+| largest input pin excursion from VCM from PARK back to CURR by the mode pins | at most 50 | 9.7275 | mV | tt | 9.7275 | 9.7275 | met on the schematic |
 | largest input pin excursion from VCM from EN falling in CURR through the retrim back into CURR | at most 50 | 1.1923 | mV | tt | 1.1923 | 1.1923 | met on the schematic |
-| charge that VCM delivers when CM falls in CURR and EN falls half a clock cycle later, before the synchroniser takes CM, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 6.4872e-06 | pC | tt | 6.4872e-06 | 6.4872e-06 | met on the schematic |
+| charge that VCM delivers when CM falls in CURR and EN falls half a clock cycle later, before the synchroniser takes CM, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 3.2248e-06 | pC | tt | 3.2248e-06 | 3.2248e-06 | met on the schematic |
 | largest input pin excursion from VCM from CM falling in CURR, through EN falling half a cycle later, and 20 us of EN low with neither mode pin set | at most 50 | 2455.1 | mV | tt | 2455.1 | 2455.1 | missed on the schematic |
 | clock cycles from the second enable to trim done, in current mode | at most 16 | 14.251 | cycles | tt | 14.251 | 14.251 | met on the schematic |
+| mean minus and plus three sigma over the samples of the untrimmed offset, trim state at code 32 with the half-step unit, as a share of half the trim's span on the same draw, both read across the trim loads | at least -66.7, at most 66.7 | -41.372 | % | ss_cold, 3sigma of 20 samples | -41.372 | 38.131 | met on the schematic |
+| mean of the two trim loads against VMID at code 32 with the half-step unit, every sample | at least -500, at most 500 | -237.94 | mV | ss_cold sample 9 | -237.94 | 151.5 | met on the schematic |
+| voltage-mode input offset at -40 and at 85 C with the code that the controller's search finds at 27 C, read at each corner's process and supplies | at least -4, at most 4 | -1.972 | mV | ss_cold sample 15 | -1.972 | 1.4566 | met on the schematic |
 | comparator strobe edges on the 3.3 V side, at the level shifter's output, from DONE to the end of the trim run | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
-| THD at 10 kHz and 0.5 V peak differential about 1.2 V common mode | at most -40 | -58.692 | dB | ss_cold vic=1.2 | -61.4 | -58.692 | met on the schematic |
-| THD at 10 kHz and 0.5 V peak differential about 1.5 V common mode | at most -40 | -61.194 | dB | ss_cold vic=1.5 | -63.378 | -61.194 | met on the schematic |
+| THD at 10 kHz and 0.5 V peak differential about 1.2 V common mode | at most -40 | -63.266 | dB | ff_hot vic=1.2 | -72.622 | -63.266 | met on the schematic |
+| THD at 10 kHz and 0.5 V peak differential about 1.5 V common mode | at most -40 | -62.923 | dB | ff_hot vic=1.5 | -73.845 | -62.923 | met on the schematic |
+| rise of the voltage-mode transconductance into outputs held at mid-supply above its value at 100 Hz, 100 Hz to 100 MHz | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| current-mode conveyor loop phase margin, both conveyors, 10 MOhm and 50 pF on each input pin | at least 45 | 54.694 | deg | ff_hot cpin=50p | 54.694 | 76.457 | met on the schematic |
+| current-mode gain at 10 kHz from sources of 10 MOhm and 50 pF on each pin, outputs held at mid-supply | at least -2.04, at most -1.96 | -2.0248 | A/A | ss_cold | -2.0248 | -2.0069 | met on the schematic |
 
 The core alone (signoff/core.toml, DRC, LVS and extraction passed, core area
-60,007 um2):
+92,545 um2):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| largest X_FB to Y error of either conveyor, X loaded by R_X, Y at 1.35 V and 0.3 V either way differential; 1 mV is one trim step at the input and 0.17% of transconductance over that span | at most 1000 | 315.56 | uV | ss_cold | 263.11 | 315.56 | met |
+| largest X_FB to Y error of either conveyor, X loaded by R_X, Y at 1.35 V and 0.3 V either way differential; 1 mV is one trim step at the input and 0.17% of transconductance over that span | at most 1000 | 379.97 | uV | ss_cold | 229.12 | 379.97 | met |
 
 The crossings of the specification's ranges are in
 [doc/crossings.rst](doc/crossings.rst). The transconductance is 2/R_X and
 follows the rhigh sheet resistance, so the 4.85 to 5.15 uA/V above hold at tt
-and 27 C only. It spans 4.31 to 7.57 uA/V over the crossings, from ss, -40 C
-with typical passives to ff, 85 C with bcs passives (bench vm_dc in `make
-crossings`, extracted core, commit cb4aa3d, 2026-12-24). At tt it is
-4.321 uA/V at -40 C and 5.715 uA/V at 85 C, about 0.22 %/K of its value at
+and 27 C only. It spans 4.29 to 7.55 uA/V over the crossings, from ss, -40 C
+with typical passives to ff, 85 C, 3.0 V with bcs passives (bench vm_dc at the
+crossings, extracted core, commit 38f0c18, 2026-12-25). At tt it is
+4.298 uA/V at -40 C and 5.700 uA/V at 85 C, about 0.22 %/K of its value at
 27 C (`signoff sim signoff/libpima.toml vm_dc --corner tt --at
-temp=-40,27,85`, extracted core, commit daecfe4, 2026-12-25).
+temp=-40,27,85`, extracted core, commit 38f0c18, 2026-12-25).
 
 ## Use
 
@@ -227,10 +234,17 @@ stays high, the comparator's latch stays in reset and no 3.3 V line moves. Durin
 TRIM one extra trim unit is sunk from X of conveyor B, so the search ends within
 half a step either side of zero. The unit is removed when the search ends, and
 DONE rises at cycle 14. Conveyor A takes the code and conveyor B its
-complement. One code step is 1.05 mV at the input at tt. The trim unit is a
+complement. One code step is 1.06 mV at the input at tt. The trim unit is a
 fixed share of IREF, so the step follows R_X over process and temperature, and
-it is largest at ss, -40 C with typical passives, 1.197 mV (bench trim_dac in
-`make crossings`, extracted core, commit cb4aa3d, 2026-12-24).
+it is largest at ss, -40 C with typical passives, 1.210 mV (bench trim_dac at
+the crossings, extracted core, commit 38f0c18, 2026-12-25).
+
+The trim runs at each rise of EN. After a trim at 27 C the offset stays within
+1.97 mV from -40 to 85 C (row offset_drift), so the 4 mV limit holds without
+a new trim. To hold 1.5 mV, trim again when the temperature has moved by more
+than about 30 K. In current mode the characteristics hold with up to 50 pF of
+source capacitance on each input pin (rows loop_pm_source and
+cm_gain_source). The datasheet gives both in full.
 
 ## Controller verification
 
