@@ -222,7 +222,8 @@ covers its mean and 4.5 sigma at every corner (row offset_cover). After a trim a
 0.027 mV/K towards -40 C and 0.019 mV/K towards 85 C, and it stays within
 1.97 mV over the whole temperature range (row offset_drift, 20 samples at
 each of the three corners' process and supplies, in the run named under the
-characteristics table). The 4 mV limit therefore holds across -40 to 85 C
+characteristics table, and the same on 60 samples at ss_cold, signoff sim of
+offset_drift, extracted core, commit 38f0c18, 2026-12-25). The 4 mV limit therefore holds across -40 to 85 C
 without a new trim. To hold 1.5 mV, trim again (EN low for one clock cycle,
 then high) when the die temperature has moved more than about 30 K from that
 of the last trim.

@@ -621,7 +621,9 @@ below). Their figures come from the clean-clone CI run at commit 38f0c18
      - Row offset_cover (mean and 3 sigma of 20 samples inside 66.7 % of
        half the span, so abs(mean) + 4.5 sigma stays inside it): -38.5
        to 35.3 % at tt, -41.4 to 38.1 % at ss_cold and -37.0 to 33.0 %
-       at ff_hot.
+       at ff_hot. On 60 samples (signoff sim, same tree) sigma is 14.0 % at
+       tt and 14.8 % at ss_cold, so abs(mean) + 4.5 sigma is about 65 and
+       70 % of half the span.
        Closed.
    * - R19
      - A trim at 27 C leaves up to 4.05 mV at -40 C, because the untrimmed
@@ -631,7 +633,7 @@ below). Their figures come from the clean-clone CI run at commit 38f0c18
      - Row offset_drift (a search by the controller's rule at 27 C, the
        offset read at -40 and 85 C, 20 samples at each corner's process and
        supplies): worst 1.47 mV at tt, 1.97 mV at ss_cold and 1.19 mV at
-       ff_hot. Closed.
+       ff_hot, and 1.97 mV on 60 samples at ss_cold. Closed.
    * - R20
      - The transconductance into held outputs peaks by 7.5 dB near 0.94 MHz
        at tt, and row bandwidth reads the rise.
@@ -699,7 +701,11 @@ below). Their figures come from the clean-clone CI run at commit 38f0c18
      - Clean-clone CI runs: 32.8 minutes at commit 5437981 with a review
        sharing the machine, and 26.2 minutes at commit c0024bb, the trim runs
        2.3 to 2.5 minutes each with eight sharing the machine (6 to 12
-       before). Within the 45-minute bound and the 30-minute aim. Closed.
+       before). Within the 45-minute bound and the 30-minute aim. The
+       conveyor's redesign added benches offset_cover and offset_drift (120
+       runs, 70 CPU-minutes), and the clean-clone run at commit 38f0c18 took
+       38.8 minutes, within the bound and above the aim; its trim runs took
+       2.6 minutes each on average. Closed.
    * - R25
      - The datasheet states neither the transconductance over process and
        temperature nor the trim step at ss, -40 C with typical passives.
