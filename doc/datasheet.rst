@@ -19,7 +19,11 @@ current to one positive and two negative Z outputs. The differential input
 appears across a 400 kOhm rhigh resistor R_X between the two X nodes, and each
 output sums Z_P of one conveyor with Z_M1 of the other, so the output current
 is 2 Vd/R_X. The op-amp senses X at its own X_FB node, which keeps the
-resistance of the X gates out of the transfer.
+resistance of the X gates out of the transfer. Each op-amp is compensated by
+a 6.5 pF capacitor from X to the source of its output cascode, and its input
+pair and load are degenerated in rhigh, so the transconductance does not rise
+with frequency and the loop holds its margin with up to 50 pF on a current
+input.
 
 Block diagram
 -------------
