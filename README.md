@@ -35,7 +35,9 @@ layout.
 
 Not signed off. The tables below are signoff's spec/table.md of the two
 configurations from one run of `.ci/run` on a clean clone of commit 38f0c18
-(2026-12-25, empty HOME, 38.8 minutes), copied as printed. signoff/core.toml
+(2026-12-25, empty HOME, 38.8 minutes), copied as printed. A second such run at
+commit 24a5c5e, after changes to documents only, printed the same tables in
+40.0 minutes. signoff/core.toml
 ended SIGNOFF PASS, with DRC, LVS and extraction of the core passed. The run of
 signoff/libpima.toml ended SIGNOFF OPEN: every row was met but
 modes_curr_cm_en_low_pin, the usage limit of a current source left on the
