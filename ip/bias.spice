@@ -1,4 +1,4 @@
-* bias: iref mirrors, cascode gates, mn3/mn4 gate, nulling gate, dac and comparator currents
+* bias: iref mirrors, cascode gates, mn3/mn4 gate, dac and comparator currents
 * every current is a ratio of what enters iref, after the source's own shunt
 
 .subckt bias iref vbp vbpc vbnc vb34 idaca idacb icmp vdd vss
@@ -24,7 +24,7 @@ xsnc2 vbnc vbpc snc vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xss ss vbp vdd vdd sg13_hv_pmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsc vb34 vbpc ss vdd sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrep1 vb34 vb34 low vss sg13_hv_nmos w=8u l=6u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ half of mn3's density, so the common source sits a little below low and g leaves the op-amp pair 0.12 V at ss_cold with an input at 0.95 V
-xlow low low vss vss sg13_hv_nmos w=320u l=1u as=108.8p ad=108.8p ps=640.68u pd=640.68u $ deep weak inversion keeps the common source low, so g leaves the op-amp pair 0.09 V or more at ss_cold with an input at 0.95 V
+xlow low low vss vss sg13_hv_nmos w=320u l=1u as=108.8p ad=108.8p ps=640.68u pd=640.68u $ deep weak inversion keeps the common source low
 
 * dac and comparator currents
 xnd pd iref vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of iref

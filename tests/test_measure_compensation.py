@@ -3,6 +3,7 @@ import math
 import pytest
 
 import spice
+from test_measure_loop import margin_deg
 
 GM = "tests/cases/measure_vm_gm.sp"
 CM_AC = "tests/cases/measure_cm_ac.sp"
@@ -94,15 +95,6 @@ def test_current_gain_reads_both_source_currents(tmp_path, inp, inm):
 def test_current_gain_without_a_current_fails(tmp_path, old, new):
     found, errors = spice.measure(CM_AC, tmp_path, edits=[(old, new)])
     assert errors and "gain_10k" not in found and "phase_10k_deg" not in found
-
-
-def margin_deg(gain, pole1, pole2):
-    low, high = pole1, 1e12
-    for _ in range(200):
-        frequency = math.sqrt(low * high)
-        magnitude = gain / math.hypot(1, frequency / pole1) / math.hypot(1, frequency / pole2)
-        low, high = (frequency, high) if magnitude > 1 else (low, frequency)
-    return 180 - math.degrees(math.atan(frequency / pole1) + math.atan(frequency / pole2))
 
 
 @pytest.mark.parametrize("second_a, second_b", [(200e3, 20e3), (20e3, 200e3)])
