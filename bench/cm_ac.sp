@@ -25,10 +25,10 @@ csp inp vmid {cpin}
 csm inm vmid {cpin}
 
 * curr state, mid code
-xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp vddd pins
+xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp bias_on vddd pins
 + code=32 yin=0 ycm=1 xrx=0 xin=1 outpin=1 outload=0
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 * outputs held at vmid, current read in series
 voutp outp vmid 0

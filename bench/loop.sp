@@ -29,10 +29,10 @@ rsm inm vmid 10meg
 csp inp 0 {cpin}
 csm inm 0 {cpin}
 
-xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp vddd pins
+xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp bias_on vddd pins
 + code=32 yin={volt} ycm={1-volt} xrx={volt} xin={1-volt} outpin=1 outload=0
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 * outputs: 100 kOhm and 10 pF in volt, held at vmid in curr
 rlp outp vmid {100k*volt + 1}

@@ -35,10 +35,10 @@ csm inm vcm 2p
 
 * controller, its outputs through 1 kOhm
 xctrl clk en vm cm cmp strobe done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
-+ y_in y_cm x_rx x_in out_pin out_load clamp vddd pima_ctrl_xspice
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on vddd pima_ctrl_xspice
 
 xdut vdd 0 vddd iref inp inm vcm_pin vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 * the amplifier's vcm pin, current read in series
 vsensecm vcm vcm_pin 0

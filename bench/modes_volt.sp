@@ -40,10 +40,10 @@ rinm rsinm inm 1k
 
 * controller, its outputs through 1 kOhm
 xctrl clk en vm cm cmp strobe done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
-+ y_in y_cm x_rx x_in out_pin out_load clamp vddd pima_ctrl_xspice
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on vddd pima_ctrl_xspice
 
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 * loads: 100 kOhm and 10 pF to vmid, current read in series
 voutp outp lp 0

@@ -30,10 +30,10 @@ ryin syin y_in 1k
 rycm sycm y_cm 1k
 
 * trim state with the half-step unit, comparator off, the pins' own code and y bits unused
-xpins u5 u4 u3 u2 u1 u0 cmp_en half_en u_yin u_ycm x_rx x_in out_pin out_load clamp vddd pins
+xpins u5 u4 u3 u2 u1 u0 cmp_en half_en u_yin u_ycm x_rx x_in out_pin out_load clamp bias_on vddd pins
 + half=1 xrx=1 outpin=0 outload=1
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 .control
 .include bench/measure/offset_cover.inc

@@ -36,9 +36,9 @@ rout sout out_pin 1k
 rload sload out_load 1k
 
 * comparator off, the pins' own code, state and half-step bits unused
-xpins u5 u4 u3 u2 u1 u0 cmp_en u_half u_yin u_ycm x_rx x_in u_out u_load clamp vddd pins xrx=1
+xpins u5 u4 u3 u2 u1 u0 cmp_en u_half u_yin u_ycm x_rx x_in u_out u_load clamp bias_on vddd pins xrx=1
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 * volt loads: 100 kOhm and 10 pF to vmid, current read in series
 voutp outp lp 0
@@ -49,6 +49,9 @@ clp outp vmid 10p
 clm outm vmid 10p
 
 .control
+* search at 27 C whatever the corner's temperature
+option temp=27
+.include bench/measure/trim_search.inc
 .include bench/measure/offset_drift.inc
 .endc
 .end

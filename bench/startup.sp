@@ -18,11 +18,12 @@ vinm sinm 0 1.35
 rinp sinp inp 1k
 rinm sinm inm 1k
 
-* parked, the state in which the trim starts
-xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp vddd pins
+* parked, the state in which the trim starts, with the bias enabled as vddd
+* becomes valid
+xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp bias_on vddd pins
 + code=32 ycm=1 xrx=1 outload=1
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 * output pins to 100 kOhm and 10 pF
 rlp outp vmid 100k

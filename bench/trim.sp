@@ -3,7 +3,8 @@
 .include ip/pima_analog.spice
 .include bench/controller.inc
 
-* supplies ramp together in 4 us, en rises at 5 us
+* supplies ramp together in 4 us, en rises at 5 us, so the bias starts from
+* power-down as en rises
 * The steps are held to 50 ns through the ramp by the breakpoints of vramp
 * alone, where the level shifters and the detector switch with vddd near 0.6 V,
 * so that the rest of the run may take 200 ns steps.
@@ -44,10 +45,10 @@ rinm sinm inm 1k
 
 * controller, its outputs through 1 kOhm
 xctrl clk en vm cm cmp strobe done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
-+ y_in y_cm x_rx x_in out_pin out_load clamp vddd pima_ctrl_xspice
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on vddd pima_ctrl_xspice
 
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 * loads: 100 kOhm and 10 pF to vmid
 rlp outp vmid 100k

@@ -20,10 +20,10 @@ rinp sinp inp 1k
 rinm sinm inm 1k
 
 * volt state, mid code
-xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp vddd pins
+xpins d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp bias_on vddd pins
 + code=32 yin=1 ycm=0 xrx=1 outpin=1 outload=0
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en half_en
-+ y_in y_cm x_rx x_in out_pin out_load clamp pima_analog
++ y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog
 
 * loads: 100 kOhm and 10 pF to vmid
 rlp outp vmid 100k

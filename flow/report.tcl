@@ -2,8 +2,8 @@
 set results $::env(RESULTS_DIR)
 
 read_db $results/6_final.odb
-define_corners {*}$::env(CORNERS)
-foreach corner $::env(CORNERS) {
+define_corners {*}$::env(CORNERS) typ
+foreach corner [list {*}$::env(CORNERS) typ] {
     foreach library $::env([string toupper $corner]_LIB_FILES) {
         read_liberty -corner $corner $library
     }
@@ -19,6 +19,12 @@ foreach corner $::env(CORNERS) {
         set slack [sta::worst_slack_scene [sta::find_scene $corner] $delay]
         puts $report "slack $check $corner [format %.4f [sta::time_sta_ui $slack]]"
     }
+}
+
+# leakage of every routed cell, the controller's share of the supply with EN low
+foreach corner {typ slow} {
+    set leakage [lindex [sta::design_power [sta::find_scene $corner]] 2]
+    puts $report "leakage_nw $corner [format %.3f [expr {$leakage * 1e9}]]"
 }
 
 set antenna_nets [check_antennas -report_file $::env(REPORTS_DIR)/final_antennas.log]

@@ -13,6 +13,10 @@ FLOW = ROOT / "flow"
 CORNERS = ("slow", "fast")
 CORES = 2
 
+# leakage from the typical library (1.2 V, 25 C) and the slow one (1.08 V, 125 C)
+LEAKAGE_CORNERS = ("typ", "slow")
+TYPICAL_LIBRARY = "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+
 # OpenSTA reports a slack of about 1e30 where no path is timed
 UNTIMED = 1e20
 
@@ -22,8 +26,9 @@ class ReportError(Exception):
 
 
 def read_flow_report(text):
-    """Reads flow/report.tcl's report: slack at each corner, antenna and unrouted nets, cells and area."""
+    """Reads flow/report.tcl's report: slack at each corner, leakage, antenna and unrouted nets, cells and area."""
     slack = {}
+    leakage = {}
     counts = {}
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -35,6 +40,10 @@ def read_flow_report(text):
                 if key in slack:
                     raise ReportError(f"line {number}: {words[1]} slack at {words[2]} given twice")
                 slack[key] = float(words[3])
+            elif words[0] == "leakage_nw" and len(words) == 3 and words[1] in LEAKAGE_CORNERS:
+                if words[1] in leakage:
+                    raise ReportError(f"line {number}: leakage at {words[1]} given twice")
+                leakage[words[1]] = float(words[2])
             elif words[0] in ("antenna_nets", "unrouted_nets", "cells") and len(words) == 2:
                 counts[words[0]] = int(words[1])
             elif words[0] == "cell_area_um2" and len(words) == 2:
@@ -49,6 +58,12 @@ def read_flow_report(text):
                 raise ReportError(f"no {check} slack at the {corner} corner")
             if abs(slack[check, corner]) >= UNTIMED:
                 raise ReportError(f"no path timed for {check} at the {corner} corner")
+    for corner in LEAKAGE_CORNERS:
+        if corner not in leakage:
+            raise ReportError(f"no leakage at the {corner} corner")
+        if leakage[corner] < 0:
+            raise ReportError(f"negative leakage at the {corner} corner")
+    counts["leakage"] = leakage
     for name in ("antenna_nets", "unrouted_nets", "cells", "cell_area_um2"):
         if name not in counts:
             raise ReportError(f"no {name} in the report")
@@ -87,6 +102,8 @@ def summarise(flow_report, route_log, drc_report):
         "antenna_nets": counts["antenna_nets"],
         "unrouted_nets": counts["unrouted_nets"],
         "violations": drc + counts["antenna_nets"] + counts["unrouted_nets"],
+        "leakage_typ_nw": counts["leakage"]["typ"],
+        "leakage_slow_nw": counts["leakage"]["slow"],
         "cells": counts["cells"],
         "cell_area_um2": counts["cell_area_um2"],
         "slack": slack,
@@ -134,14 +151,18 @@ def main():
     except subprocess.CalledProcessError as error:
         sys.exit(f"the flow failed ({error.returncode}); see {work / 'flow.log'}")
 
-    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
+    names = ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "SLOW_LIB_FILES", "FAST_LIB_FILES", "PLATFORM_DIR"]
     try:
         variables = flow_variables(work, names)
     except (subprocess.CalledProcessError, ReportError) as error:
         sys.exit(f"cannot read the flow's settings: {error}")
 
+    typical = Path(variables["PLATFORM_DIR"]) / TYPICAL_LIBRARY
+    if not typical.is_file():
+        sys.exit(f"no typical library {typical}")
+
     report = work / "flow_report.txt"
-    environment = dict(os.environ, CORNERS=" ".join(CORNERS), FLOW_REPORT=str(report),
+    environment = dict(os.environ, CORNERS=" ".join(CORNERS), FLOW_REPORT=str(report), TYP_LIB_FILES=str(typical),
                        **{name: variables[name] for name in names})
     with open(work / "report.log", "w") as log:
         done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(CORES), "-exit",
@@ -161,9 +182,13 @@ def main():
     print(f"# router DRC {found['drc']}, antenna nets {found['antenna_nets']}, "
           f"unrouted nets {found['unrouted_nets']}")
     print(f"# {found['cells']} cells, {found['cell_area_um2']:.1f} um2 without fill")
+    print(f"# leakage {found['leakage_typ_nw']:.3f} nW typical (1.2 V, 25 C), "
+          f"{found['leakage_slow_nw']:.3f} nW slow (1.08 V, 125 C)")
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
     print(f"violations = {found['violations']}")
+    print(f"leakage_typ_nw = {found['leakage_typ_nw']:.3f}")
+    print(f"leakage_slow_nw = {found['leakage_slow_nw']:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
-* pima_analog: core, 18 gates, two trim dacs, trim loads, comparator, bias, level shifters and their supply detector
+* pima_analog: core, 18 gates, two trim dacs, trim loads, comparator, bias with its power-down, level shifters and their supply detector
 * control inputs are at vddd level from the controller, cmp is the decision back at vddd level
 
 .subckt pima_analog vdd vss vddd iref inp inm vcm vmid outp outm strobe cmp
-+ d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp
++ d5 d4 d3 d2 d1 d0 cmp_en half_en y_in y_cm x_rx x_in out_pin out_load clamp bias_on
 
-xbias iref vbp vbpc vbnc vb34 idaca idacb icmp vdd vss bias
+xbias iref vbn vbp vbpc vbnc vb34 idaca idacb icmp lbias_on lbias_onb vdd vss bias
 * outp side sums zp of a and zm1 of b, zm2 of both returns to vmid
-xcore ya xa xfba op om vmid ra yb xb xfbb om op vmid rb vbp vbpc iref vbnc vb34 vdd vss core
+xcore ya xa xfba op om vmid ra yb xb xfbb om op vmid rb vbp vbpc vbn vbnc vb34 vdd vss core
 xwop op vss cparasitic c=40f
 xwom om vss cparasitic c=40f
 
@@ -31,6 +31,7 @@ xlxin x_in lx_in lx_inb vddd_present vddd vdd vss level_up
 xlout out_pin lout lout_b vddd_present vddd vdd vss level_up
 xlload out_load lload lload_b vddd_present vddd vdd vss level_up
 xlclamp clamp lclamp lclamp_b vddd_present vddd vdd vss level_up
+xlbias bias_on lbias_on lbias_onb vddd_present vddd vdd vss level_up
 
 * s2 interlock
 * S2's gate line rises only once the detector reads S1's line low, at 0.53 to
@@ -93,7 +94,8 @@ xwinm inm vss cparasitic c=50f
 xwoutp outp vss cparasitic c=50f
 xwoutm outm vss cparasitic c=50f
 xwvcm vcm vss cparasitic c=50f
-xwiref iref vss cparasitic c=100f $ pin net to the bias and on to the mirror gates of both conveyors
+xwiref iref vss cparasitic c=50f $ pin net to the bias
+xwvbn vbn vss cparasitic c=100f $ bias to the mirror gates of both conveyors
 
 * estimated wire loads on the level shifter outputs, each routed from the shifter row to its gates
 xwlstrobe lstrobe vss cparasitic c=20f
@@ -119,5 +121,7 @@ xwlxin lx_in vss cparasitic c=20f
 xwlout lout vss cparasitic c=20f
 xwlload lload vss cparasitic c=20f
 xwlclamp lclamp vss cparasitic c=20f
+xwlbias lbias_on vss cparasitic c=20f $ both bias lines run along the bias only
+xwlbiasb lbias_onb vss cparasitic c=20f
 
 .ends pima_analog

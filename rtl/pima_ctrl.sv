@@ -15,7 +15,8 @@ module pima_ctrl (
     output logic       sw_x_in,
     output logic       sw_out,
     output logic       sw_load,
-    output logic       sw_clamp
+    output logic       sw_clamp,
+    output logic       bias_on
 );
 
     localparam logic [1:0] PARK = 2'd0;
@@ -287,5 +288,11 @@ module pima_ctrl (
             cmp_en_fall <= cmp_en;
 
     assign strobe = clk || !(cmp_en && cmp_en_fall);
+
+    // analog bias, straight from the pin
+    // EN is not synchronised here, so the bias is off for all of EN low, with
+    // the clock stopped too, and starts as EN rises, two cycles ahead of the
+    // trim.
+    assign bias_on = en;
 
 endmodule

@@ -2,7 +2,7 @@
 
 module pima_ctrl_cosim (
     input  logic [4:0]  in,
-    output logic [16:0] out
+    output logic [17:0] out
 );
 
     pima_ctrl controller (
@@ -11,6 +11,7 @@ module pima_ctrl_cosim (
         .vm      (in[2]),
         .cm      (in[1]),
         .cmp     (in[0]),
+        .bias_on (out[17]),
         .strobe  (out[16]),
         .done    (out[15]),
         .trim    (out[14:9]),

@@ -29,10 +29,14 @@ def test_known_answer():
     assert found["violations"] == 3 + 1 + 2
     assert found["cells"] == 168
     assert found["cell_area_um2"] == pytest.approx(2966.5)
+    assert found["leakage_typ_nw"] == pytest.approx(73.381)
+    assert found["leakage_slow_nw"] == pytest.approx(182.25)
 
 
 def test_worst_corner_in_both_orders():
-    swapped = case("flow_report.txt").replace("slow", "corner").replace("fast", "slow").replace("corner", "fast")
+    swapped = "".join(line.replace("slow", "corner").replace("fast", "slow").replace("corner", "fast")
+                      if line.startswith("slack") else line
+                      for line in case("flow_report.txt").splitlines(keepends=True))
     found = summary(report=swapped)
     assert found["setup_slack_ns"] == pytest.approx(2998.9429, abs=1e-4)
     assert found["hold_slack_ns"] == pytest.approx(0.1142, abs=1e-4)
@@ -61,6 +65,11 @@ def test_clean_route_has_an_empty_drc_report():
     ("antenna_nets 1\n", "antenna_nets one\n"),
     ("cells 168\n", "cells 168\nextra line\n"),
     ("slack hold fast 0.1142\n", "slack hold fast 0.1142\nslack hold fast 0.5\n"),
+    ("leakage_nw typ 73.381\n", ""),
+    ("leakage_nw slow 182.250\n", "leakage_nw slow lots\n"),
+    ("leakage_nw slow 182.250\n", "leakage_nw slow -182.250\n"),
+    ("leakage_nw slow 182.250\n", "leakage_nw fast 0.012\n"),
+    ("leakage_nw typ 73.381\n", "leakage_nw typ 73.381\nleakage_nw typ 80\n"),
 ])
 def test_garbled_flow_report_fails(old, new):
     with pytest.raises(flow_run.ReportError):

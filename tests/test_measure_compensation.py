@@ -111,3 +111,30 @@ def test_loop_without_crossing_leaves_no_current_mode_margin(tmp_path, failing, 
     found, errors = spice.measure(MARGIN, tmp_path, **{failing: 0.5, kept: 20e3})
     assert any("measure" in line and "fc" in line for line in errors)
     assert found["pm_curr_deg"] == pytest.approx([margin_deg(1e4, 10, 20e3)], abs=0.3)
+
+
+@pytest.mark.parametrize("pole, leaves", [(100e3, 50.88), (1e6, 508.8)])
+def test_current_gain_leaves_1db_below_a_pole(tmp_path, pole, leaves):
+    # a single pole is 1 dB down at 0.5088 of its frequency; the sweep has 100 points a decade
+    found, errors = spice.measure(CM_AC, tmp_path, pole1=pole)
+    assert not errors
+    assert found["f_1db_khz"] == [pytest.approx(leaves, rel=0.025)]
+    assert found["f_1db_khz"][0] >= leaves
+
+
+def test_current_gain_within_1db_to_the_end_of_the_sweep(tmp_path):
+    found, errors = spice.measure(CM_AC, tmp_path)
+    assert not errors
+    assert "f_1db_khz" not in found
+    assert found["gain_10k"] == [pytest.approx(-2, rel=1e-4)]
+
+
+def test_current_gain_leaves_1db_above_on_a_rise(tmp_path):
+    # a high-pass path beside the flat one, corner f0: (1 + 2jx)/(1 + jx) is 1 dB up at x = 0.3073
+    corner = "{1/(6.283185307179586e3*100e3)}"
+    edits = [("gp 0 outp n2 0 {gain/2}", f"gp 0 outp n2 0 {{gain/2}}\ngprise 0 outp rise 0 {{gain/2}}\n"
+                                          f"crise d rise {corner}\nrrise rise 0 1k"),
+             ("gn 0 outm n2 0 {-gain/2}", "gn 0 outm n2 0 {-gain/2}\ngnrise 0 outm rise 0 {-gain/2}")]
+    found, errors = spice.measure(CM_AC, tmp_path, edits=edits)
+    assert not errors
+    assert found["f_1db_khz"] == [pytest.approx(30.73, rel=0.025)]

@@ -75,3 +75,36 @@ def test_drift_without_trim_loads_fails(tmp_path):
 def test_drift_without_outputs_fails(tmp_path):
     found, errors = spice.measure(DRIFT, tmp_path, edits=[("voutm outm 0 0", "voutn outm 0 0")])
     assert errors and "drift_mv" not in found
+
+
+CURR = "tests/cases/measure_curr_offset.sp"
+
+
+@pytest.mark.parametrize("offset, output, referred", [("10n", 10, -5), ("-10n", -10, 5)])
+def test_curr_offset_is_the_output_over_the_gain(tmp_path, offset, output, referred):
+    found, errors = spice.measure(CURR, tmp_path, ioff=offset)
+    assert not errors
+    assert found["final_code"] == [pytest.approx(43, abs=1e-9)]
+    assert found["gain"] == [pytest.approx(-2, abs=1e-9)]
+    assert found["curr_offset_out_na"] == [pytest.approx(output, abs=1e-6)]
+    assert found["curr_offset_na"] == [pytest.approx(referred, abs=1e-6)]
+
+
+def test_curr_offset_takes_the_gain_of_the_run(tmp_path):
+    found, errors = spice.measure(CURR, tmp_path, gainc=-1)
+    assert not errors
+    assert found["gain"] == [pytest.approx(-1, abs=1e-9)]
+    assert found["curr_offset_na"] == [pytest.approx(-10, abs=1e-6)]
+
+
+def test_curr_offset_is_read_at_the_code_of_the_search(tmp_path):
+    # 11 codes above 32 add 11 nA at the outputs
+    found, errors = spice.measure(CURR, tmp_path, istep="1n")
+    assert not errors
+    assert found["curr_offset_out_na"] == [pytest.approx(21, abs=1e-6)]
+    assert found["curr_offset_na"] == [pytest.approx(-10.5, abs=1e-6)]
+
+
+def test_curr_offset_without_outputs_fails(tmp_path):
+    found, errors = spice.measure(CURR, tmp_path, edits=[("voutm outm 0 0", "voutn outm 0 0")])
+    assert errors and "curr_offset_na" not in found

@@ -13,7 +13,7 @@ module pima_ctrl_reset_tb;
     localparam real CLOCK_START = 250_000.0;
     localparam real END = 500_000.0;
 
-    logic [16:0] unknown [UNITS];
+    logic [17:0] unknown [UNITS];
     logic checking = 1'b0;
     logic tick = 1'b0;
 
@@ -31,22 +31,22 @@ module pima_ctrl_reset_tb;
         logic cmp = 1'b0;
         logic done, cmp_en, half_en, strobe;
         logic [5:0] trim;
-        logic sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp;
-        wire [16:0] outputs;
+        logic sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp, bias_on;
+        wire [17:0] outputs;
 
         pima_ctrl dut (
             .clk, .en, .vm, .cm, .cmp, .done, .trim, .cmp_en, .half_en, .strobe,
-            .sw_y_in, .sw_y_cm, .sw_rx, .sw_x_in, .sw_out, .sw_load, .sw_clamp
+            .sw_y_in, .sw_y_cm, .sw_rx, .sw_x_in, .sw_out, .sw_load, .sw_clamp, .bias_on
         );
 
-        assign #0.001 outputs = {strobe, done, trim, cmp_en, half_en, sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load,
-                                 sw_clamp};
+        assign #0.001 outputs = {bias_on, strobe, done, trim, cmp_en, half_en, sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out,
+                                 sw_load, sw_clamp};
 
         initial begin
             clk = CLOCK == HELD_HIGH;
             en = EN_START_HIGH ? 1'b1 : 1'bx;
             {vm, cm} = PINS;
-            unknown[index] = 17'd0;
+            unknown[index] = 18'd0;
             #(EN_LOW);
             en = 1'b0;
             #(EN_HIGH - EN_LOW);
@@ -64,7 +64,7 @@ module pima_ctrl_reset_tb;
         // every change, and every microsecond, from 1 ns after EN falls
         always @(outputs or tick)
             if (checking)
-                for (int bit_index = 0; bit_index < 17; bit_index++)
+                for (int bit_index = 0; bit_index < 18; bit_index++)
                     if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1 && !unknown[index][bit_index]) begin
                         unknown[index][bit_index] = 1'b1;
                         $display("FAIL at %0.3f us: output %0d unknown after reset, clock %s, EN %s before reset, VM %b, CM %b",

@@ -35,10 +35,11 @@ module pima_ctrl_tb;
     logic done, cmp_en, half_en, strobe;
     logic [5:0] trim;
     logic sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp;
+    logic bias_on;
 
     pima_ctrl dut (
         .clk, .en, .vm, .cm, .cmp, .done, .trim, .cmp_en, .half_en, .strobe,
-        .sw_y_in, .sw_y_cm, .sw_rx, .sw_x_in, .sw_out, .sw_load, .sw_clamp
+        .sw_y_in, .sw_y_cm, .sw_rx, .sw_x_in, .sw_out, .sw_load, .sw_clamp, .bias_on
     );
 
     // clock, rising edges at 5 us + k 10 us while it runs
@@ -78,9 +79,9 @@ module pima_ctrl_tb;
     // Outputs are judged 1 ps after they change, so that zero-time steps
     // between two flops of one edge are not taken for overlaps.
     wire [6:0] gates;
-    wire [16:0] outputs;
+    wire [17:0] outputs;
     assign #0.001 gates = {sw_y_in, sw_y_cm, sw_rx, sw_x_in, sw_out, sw_load, sw_clamp};
-    assign #0.001 outputs = {strobe, done, trim, cmp_en, half_en, gates};
+    assign #0.001 outputs = {bias_on, strobe, done, trim, cmp_en, half_en, gates};
 
     localparam int Y_IN = 6, Y_CM = 5, RX = 4, X_IN = 3, OUT = 2, LOAD = 1, CLAMP = 0;
 
@@ -112,6 +113,15 @@ module pima_ctrl_tb;
     always @(posedge strobe)
         if (started)
             check(clk === 1'b1 || en === 1'b0, "strobe rose without the clock or EN falling");
+
+    // the bias follows EN itself, with or without the clock, judged on every
+    // change of EN or of any output
+    logic en_seen;
+    assign #0.001 en_seen = en;
+
+    always @(outputs or en_seen)
+        if (started)
+            check(outputs[17] === en_seen, $sformatf("bias_on %b with EN %b", outputs[17], en_seen));
 
     // outside TRIM the strobe idles high, so the 3.3 V side stays still
     always @(outputs)

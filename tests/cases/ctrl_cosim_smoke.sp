@@ -23,7 +23,7 @@ cvm vm 0 5f
 ccm cm 0 5f
 
 xcontroller clk en vm cm cmp strobe done t5 t4 t3 t2 t1 t0 cmp_en half_en
-+ sw_y_in sw_y_cm sw_rx sw_x_in sw_out sw_load sw_clamp vddd pima_ctrl_xspice
++ sw_y_in sw_y_cm sw_rx sw_x_in sw_out sw_load sw_clamp bias_on vddd pima_ctrl_xspice
 
 * code read back in units of one step
 bcode code 0 v = (32*v(t5) + 16*v(t4) + 8*v(t3) + 4*v(t2) + 2*v(t1) + v(t0)) / {vddd}

@@ -22,6 +22,8 @@ voutp outp 0 0
 voutm outm 0 0
 
 .control
+option temp=27
+.include bench/measure/trim_search.inc
 .include bench/measure/offset_drift.inc
 .endc
 .end
