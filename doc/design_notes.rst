@@ -852,3 +852,69 @@ The first strobe gate, CLK or not cmp_en, held off a runt pulse at the rising
 edge on which cmp_en rises by 0.10 ns at the fast corner, a margin that no
 timing check covered. The gate now opens through a copy of cmp_en taken on
 the falling edge, so it needs no margin.
+
+Wake-up with Y floating
+-----------------------
+
+With VM alone held, S2 stays open through reset and Y floats. Once the bias
+is switched off with EN, the op-amp's tail node falls, and when EN rises its
+tail current charges the pair's sources and well with Y still floating. The
+gate-to-well capacitance carries Y up with them, so the pair never turns on
+and Y and X_FB ride to the supply: Y reached 3.41 V at tt and 2.83 V at
+ss_cold from the operating point of power-down. When S2 closes 25 us after EN
+(EN just after a rising clock edge, the latest case), X swings down from the
+rail, undershoots to 0.87 V at tt and 0.62 V at ss_cold, and comes within
+1 mV of Y 17 and 23 us later. Row wake_up reads 42.2 us at tt, 48.3 us at
+ss_cold and 33.3 us at ff_hot against 50 (signoff sim of bench wake_up,
+extracted core, on the tree of commit 6ba2503, 2026-12-26). With CM alone or
+neither pin S2 holds Y at VCM in reset, and the conveyors settle as at start-up.
+The bias start alone cannot prevent this, because any tail current lifts a
+floating Y. Closing S2 in reset with VM alone, through the interlock that
+already orders S1 and S2 when EN falls, would hold Y at VCM, but it changes a
+switching rule and has not been reviewed, so the thin margin at ss_cold is
+listed in signoff/pending.
+
+The first wake-up reading was taken in a running trim, in the bench that
+now reads the shutdown current, and gave 67.5 us at tt. The comparator's
+strobe kicks X_FB by 1.08 mV for about 50 ns at each of its rising edges
+in TRIM, so the last excursion beyond 1 mV was a strobe 67.5 us after EN, not
+an unsettled loop. Bench wake_up therefore drives the gates as the
+controller does with VM held, and keeps the strobe high.
+
+Supply detector with VDDD removed
+---------------------------------
+
+The first reading of the VDD current with VDDD switched off, 40 to 50 us
+after VDDD fell, gave 438.6 nA at ss_cold. The supply detector's output
+inverter conducts up to 4.4 uA while its sense node crosses the inverter's
+threshold, which takes about 60 us after VDDD falls at ss_cold (one-off run
+of tests/cases/level_check.sp with VDDD removed at 400 us). After that it
+draws 0.24 nA. The bench now reads the current from 90 us after VDDD falls:
+0.55 nA at ss_cold (signoff sim of bench power, extracted core, on the tree of
+commit 6ba2503, 2026-12-26).
+
+Charge on VCM at EN falling
+---------------------------
+
+The op-amp's input pair sits in a well of its own on the tail node. When the
+bias turns off, the pair drains the tail into the floating op-amp output
+until it stops conducting, so the tail falls by about 0.7 V within 0.3 us and
+by 0.9 V within 20 us, and it draws Y down through the gate-to-well
+capacitance. Where S2 holds Y on VCM at that moment, VCM delivers the charge.
+With VM falling in VOLT and EN half a cycle later, S2 closes on the same EN
+edge, and row modes_volt_vm_en_low_vcm reads 0.1216 pC against 0.1, where it
+read 0.0188 pC with the bias always on (signoff sim of bench modes_volt at tt,
+extracted core, on the tree of commit 6ba2503, 2026-12-26). A one-off deck of
+that EN edge alone, with the gates driven from sources, gave 0.010 pC
+without the bias going off and 0.147 pC with it. EN falling with VM held
+leaves Y floating, and VCM then delivers 6.4e-7 pC. In current mode, with CM
+held, VCM takes 0.21 pC at EN falling and 0.24 pC at EN rising, against the
+2 pC of those rows.
+
+Three changes were tried in that deck. A weak pull-up on the vbp line gave
+0.144 pC, because the vbp diode lifts the line as fast by itself, and the
+vbnc line left to its diode gave 0.159 pC. With the pair's bodies on VDD in
+place of the tail, on the schematic core, the charge fell to 0.061 pC, but
+that moves the pair's well in the drawn core and costs the headroom for
+which the bodies were put on the tail, so it waits for a revision of the
+conveyor with its own review. The row is listed in signoff/pending.
