@@ -41,7 +41,7 @@ rules: build/layout/core.gds
 
 # shortest benches at the crossings of the specification's ranges, outside ci
 CROSSING_CORNERS := ss_cold_typ ss_hot_low ff_hot_low ss_cold_rbcs ff_hot_rwcs
-CROSSING_BENCHES := vm_dc cm_dc vm_ac vm_thd loop startup trim_dac
+CROSSING_BENCHES := vm_dc cm_dc vm_ac vm_thd loop startup wake_up power trim_dac
 crossings: rtl layout
 	@for bench in $(CROSSING_BENCHES); do \
 	    for corner in $(CROSSING_CORNERS); do \

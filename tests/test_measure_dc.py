@@ -39,6 +39,18 @@ def test_missing_output_fails(tmp_path):
     assert errors and "gain" not in found
 
 
+@pytest.mark.parametrize("idd, total", [("35u", 35.2), ("17.5u", 17.7)])
+def test_current_mode_supply_current(tmp_path, idd, total):
+    found, errors = spice.measure(CM_DC, tmp_path, idd=idd)
+    assert not errors
+    assert found["idd_curr_ua"] == [pytest.approx(total, abs=1e-6)]
+
+
+def test_current_mode_supply_current_without_vddd_fails(tmp_path):
+    found, errors = spice.measure(CM_DC, tmp_path, edits=[("vddd vddd 0 1.2", "vlogic vddd 0 1.2")])
+    assert errors and "idd_curr_ua" not in found
+
+
 def test_trim_span_and_uniform_step(tmp_path):
     found, errors = spice.measure(TRIM_DAC, tmp_path, step="1.05m")
     assert not errors

@@ -1,5 +1,11 @@
 * measure_cm_dc: output currents of a known current gain
-.param gain=-2
+.param gain=-2 idd=35u
+
+* supplies, each with a load of its own
+vdd vdd 0 3.3
+vddd vddd 0 1.2
+iload vdd 0 {idd}
+iloadd vddd 0 0.2u
 
 iinp 0 sense 0
 vsense sense 0 0
