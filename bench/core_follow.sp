@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vmid vmid 0 {vdd/2}
 iref 0 iref 1u
 rref iref 0 10meg
-xbias iref vbp vbpc vbnc vb34 idaca idacb icmp vdd 0 bias
+xbias iref vbn vbp vbpc vbnc vb34 idaca idacb icmp vdd 0 vdd 0 bias
 vdac idaca 0 0
 vdbc idacb 0 0
 vcmp icmp 0 0
@@ -21,7 +21,7 @@ vyb yb 0 {1.35-vd/2}
 * start at Y, where the loops hold them, and the nodeset is released before the
 * operating point converges.
 .nodeset v(ra)={1.35+vd/2} v(rb)={1.35-vd/2}
-xdut ya ra ra op om vmid ra yb rb rb om op vmid rb vbp vbpc iref vbnc vb34 vdd 0 core
+xdut ya ra ra op om vmid ra yb rb rb om op vmid rb vbp vbpc vbn vbnc vb34 vdd 0 core
 
 * outputs held at mid-supply, current read in series
 vop op vmid 0

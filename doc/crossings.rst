@@ -205,7 +205,72 @@ the supply ramp, with the bench's 10 ns largest step. The same deck with a
 with 10 ns steps in 21.1 us, so the stop is numerical, and the table gives the
 5 ns figure.
 
+Power-down
+----------
+
+Benches wake_up and power were run at the crossings on 2026-12-26, on the
+tree of commit 6ba2503, which adds the power-down, one ``signoff sim`` of both
+benches at the five corners. The rows above predate the power-down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - ss_cold_typ
+     - ss_hot_low
+     - ff_hot_low
+     - ss_cold_rbcs
+     - ff_hot_rwcs
+   * - Wake-up, us (wake_up)
+     - at most 50
+     - 44.2
+     - 35.6
+     - 35.1
+     - 40.0
+     - 39.4
+   * - VDD and VDDD current with EN low, nA (power)
+     - at most 1000
+     - 0.38
+     - 0.63
+     - 4.14
+     - 0.38
+     - 7.87
+   * - VDD current with EN low and VDDD off, nA (power)
+     - at most 1000
+     - 0.55
+     - 4.22
+     - 16.6
+     - 0.55
+     - 42.7
+   * - Current into IREF with EN low, nA (power)
+     - reported
+     - 914
+     - 921
+     - 931
+     - 914
+     - 931
+   * - VDD and VDDD current in TRIM, uA (power)
+     - reported
+     - 36.1
+     - 36.0
+     - 36.6
+     - 36.1
+     - 36.9
+   * - VDD and VDDD current in VOLT, uA (power)
+     - reported
+     - 35.0
+     - 34.9
+     - 35.5
+     - 35.0
+     - 35.8
+
+The wake-up is longest where the loop is slowest, at ss and -40 C, and it is
+48.3 us at the signed-off ss_cold corner with wcs passives (design notes,
+Wake-up with Y floating). The currents with EN low leave out the controller's
+own leakage, which the cosimulation does not model.
+
 Not run at the crossings: the noise, comparator offset, offset_cover,
-offset_drift and mode benches, and
-the project's block test cases in tests/, which run at the three signed-off
-corners only.
+offset_drift, curr_offset and mode benches, start-up since the power-down,
+and the project's block test cases in tests/, which run at the three
+signed-off corners only.

@@ -962,3 +962,102 @@ at ss_cold settling to 5 mV in 11.4 to 13.9 us with the compensation node
 peaking at 0.48 V, a 16-code trim step settled to 99.7 % within 5 us, and a
 supply current of 34.1 uA at tt. The figures of Z1 to Z5 are of the netlists
 of commit eafd9d8; the sound cases were not run again after the fixes.
+
+Review of the fourth landing
+----------------------------
+
+The landing of commit b8ffb4a was read as built and run outside the project:
+a clean-clone CI, the trim waveform at ss_cold, the untrimmed offset and the
+drift on new draws, the trim with the controller on new draws at ss_cold and
+at a hot, fast, low-supply crossing, the three mode benches at ss_cold and
+ff_hot, and the current gain over frequency. Its two findings need no
+redesign, and both are closed in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Finding
+     - Status
+   * - R31
+     - Minor. The datasheet gave the transconductance and the largest trim
+       step over the crossings only. The signed-off corners reach further:
+       3.44 uA/V and a 1.51 mV step at ss_cold, 7.57 uA/V and 0.71 mV at
+       ff_hot.
+     - The datasheet gives both at every signed-off corner and crossing:
+       4.995, 3.440 and 7.571 uA/V and 1.059, 1.510 and 0.708 mV at tt,
+       ss_cold and ff_hot (signoff sim of benches vm_dc and trim_dac,
+       extracted core, on the tree of commit 6ba2503, 2026-12-26). Closed.
+   * - R32
+     - Minor. The current gain into held outputs rises before it falls, by
+       1.0 to 1.9 dB with 2 pF on each pin and 1.6 to 3.8 dB with 50 pF, and
+       with 50 pF it is 1 dB high at about 40 kHz. Row cm_gain_source reads
+       10 kHz only.
+     - Bench cm_ac now prints the first frequency at which the gain leaves
+       1 dB of its value at 1 kHz. With 2 pF on each pin it is 550, 1000 and
+       331 kHz at tt, ss_cold and ff_hot, with 50 pF 39.8, 39.8 and 41.7 kHz
+       (signoff sim of cm_ac at cpin 2p and 50p, extracted core, on the tree
+       of commit 6ba2503, 2026-12-26), and the datasheet states them. No
+       current-mode bandwidth is specified, so no row. Closed.
+
+Found sound by the same runs: the trim waveform at ss_cold, the offset's
+cover and drift on new draws, the trim with the controller on new draws,
+the mode benches away from tt apart from the transconductance's limit, which
+holds at tt alone, and the stated R23 usage limit, and the current-mode loop
+with 100 pF a pin at the crossings.
+
+Review of the gain and power-down plan
+--------------------------------------
+
+The plan's section on power-down and gain select was reviewed before design
+work by a reviewer who had no part in it, with stand-in runs that scaled R_X
+to 1/2, 1/4 and 1/8 of its length on the schematic core. Power-down was found
+sound by that review (wake-up from a stepped reference in TRIM at ss_cold in
+39 us, leakage with the reference off at ff_hot 8.2 nA from VDD and 0.3 nA
+from VDDD), and its findings concern the gains. R29's row and power-down come
+with the first of the two modes; R27, R28, R30 and R33 are covered by the gain
+select, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - #
+     - Finding
+     - Status
+   * - R27
+     - Serious. With Cc fixed, a lower tap moves the zero of Cc's current at X
+       above the loop's crossing: bandwidth into 100 kOhm and 10 pF 43.8 kHz
+       at 200 kOhm and 32.5 kHz at 50 kOhm at ss_cold, against 50.
+     - Plan: each tap keeps its crossing above the bandwidth row, by part of
+       Cc switched out in VOLT at the lower taps or by the op-amps'
+       degeneration tapped with R_X. Open; with gain select, rows of
+       bandwidth, peaking and loop margin at each gain.
+   * - R28
+     - Serious. With the trim unit fixed, the cover at 50 kOhm is -188 % to
+       +186 % against 66.7 %, because the op-amps' own offset, about 2.6 mV
+       sigma at the input, does not shrink with the tap.
+     - Plan: a DAC unit of 1, 1, 2 and 4 at 400, 200, 100 and 50 kOhm from a
+       switched DAC reference. Open; with gain select, rows of cover and
+       trimmed offset at each gain.
+   * - R29
+     - Serious. The trim cancels the op-amps' offset only as it appears
+       across R_X, so current mode keeps 2 Vos/R_X at the outputs, about
+       13 nA sigma at 400 kOhm and 104 nA at 50 kOhm, and no row measures it.
+     - Row curr_offset (bench curr_offset) reports the current-mode offset
+       after a DC search with CM held, referred to the input, on 20 samples
+       at every corner, and the datasheet gives it. The trim on the 400 kOhm
+       taps with CM held and the datasheet's advice on mode changes come
+       with gain select. Open until then.
+   * - R30
+     - Budget. Sampled rows at three more gains would add about 540 runs
+       and take CI to about 78 minutes.
+     - Plan: every gain read in one run of a deck for each sample. Open;
+       with gain select. The power-down's own cost is in the closing note of
+       its landing.
+   * - R33
+     - Budget. At 50 kOhm the input noise falls only to 248 nV/rtHz at tt
+       and 259 at ss_cold, set by the op-amps' 200 kOhm degeneration.
+     - Plan: noise reported at every gain, a stretch row of 150 nV/rtHz at
+       50 kOhm. Open; with gain select.

@@ -33,7 +33,8 @@ TABLE_ROWS = [
     "cmrr", "offset_untrimmed", "offset_trimmed", "trim_cycles", "trim_span", "trim_step",
     "comparator_offset", "current_gain", "modes_curr_gain", "loop_phase_margin", "startup",
     "supply_current", "noise", "model_gm", "gm_peaking", "loop_pm_source", "cm_gain_source",
-    "offset_cover", "offset_drift", "trim_load_level",
+    "offset_cover", "offset_drift", "trim_load_level", "shutdown_current", "shutdown_current_vddd_off", "wake_up",
+    "curr_offset",
 ]
 
 

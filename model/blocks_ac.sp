@@ -10,8 +10,8 @@ irefc 0 irefc 1u
 rrefc irefc 0 10meg
 
 * volt: y driven differentially, x_fb meets x at r_x, z outputs held at vmid
-xbias iref vbp vbpc vbnc vb34 idaca idacb vdd vdd 0 bias
-xcore ya ra ra zpa zm1a vmid ra yb rb rb zpb zm1b vmid rb vbp vbpc iref vbnc vb34 vdd 0 core
+xbias iref vbn vbp vbpc vbnc vb34 idaca idacb vdd vdd 0 vdd 0 bias
+xcore ya ra ra zpa zm1a vmid ra yb rb rb zpb zm1b vmid rb vbp vbpc vbn vbnc vb34 vdd 0 core
 vya ya 0 dc 1.35 ac 0.5
 vyb yb 0 dc 1.35 ac 0.5 180
 vzpa zpa vmid dc 0 ac 0
@@ -22,8 +22,8 @@ rdaca idaca 0 1meg
 rdacb idacb 0 1meg
 
 * curr: y at vcm, x and x_fb on the input pins, r_x left open, sources of 10 MOhm and 2 pF
-xbiasc irefc vbpc_ vbpcc vbncc vb34c idacac idacbc vdd vdd 0 bias
-xcorec vcm ina ina czpa czm1a vmid rfa vcm inb inb czpb czm1b vmid rfb vbpc_ vbpcc irefc vbncc vb34c vdd 0 core
+xbiasc irefc vbnx vbpc_ vbpcc vbncc vb34c idacac idacbc vdd vdd 0 vdd 0 bias
+xcorec vcm ina ina czpa czm1a vmid rfa vcm inb inb czpb czm1b vmid rfb vbpc_ vbpcc vbnx vbncc vb34c vdd 0 core
 iina 0 ina dc 0 ac 0.5
 iinb 0 inb dc 0 ac 0.5 180
 rsa ina 0 10meg

@@ -9,10 +9,10 @@ rref iref 0 10meg
 * comparator off, so its bias output rests at vdd
 vicmp icmp vdd 0
 
-xbias iref vbp vbpc vbnc vb34 idaca idacb icmp vdd 0 bias
+xbias iref vbn vbp vbpc vbnc vb34 idaca idacb icmp vdd 0 vdd 0 bias
 
 * x_fb meets x at r_x, x current read in series, each z output on its own source
-xcore ya xa ra zpa zm1a vmid ra yb xb rb zpb zm1b vmid rb vbp vbpc iref vbnc vb34 vdd 0 core
+xcore ya xa ra zpa zm1a vmid ra yb xb rb zpb zm1b vmid rb vbp vbpc vbn vbnc vb34 vdd 0 core
 vixa xa ra 0
 vixb xb rb 0
 vya ya 0 1.35
@@ -34,8 +34,8 @@ bn n 0 v = v(vdd)*(1 - v(code))
 * a second core for the full input span, y moved symmetrically about 1.35 V
 irefl 0 irefl 1u
 rrefl irefl 0 10meg
-xbiasl irefl vbpl vbpcl vbncl vb34l idacal idacbl vdd vdd 0 bias
-xcorel yal ral ral lzpa lzm1a vmid ral ybl rbl rbl lzpb lzm1b vmid rbl vbpl vbpcl irefl vbncl vb34l vdd 0 core
+xbiasl irefl vbnl vbpl vbpcl vbncl vb34l idacal idacbl vdd vdd 0 vdd 0 bias
+xcorel yal ral ral lzpa lzm1a vmid ral ybl rbl rbl lzpb lzm1b vmid rbl vbpl vbpcl vbnl vbncl vb34l vdd 0 core
 rdacal idacal 0 1meg
 rdacbl idacbl 0 1meg
 vspan span 0 0
