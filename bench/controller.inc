@@ -26,32 +26,14 @@ acontroller [clk_d en_d vm_d cm_d cmp_d]
 .model pima_ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pima_ctrl.vvp"]
 
 * outputs
-* The bridges give 0 or 1, and each output is that times the vddd supply
-* itself, as a standard cell's output follows its rail, so every output ramps
-* with vddd at power-up and falls with it when vddd is switched off.
+* The vddd pin is kept for the gate-level netlist. The bridges take
+* their level from the vddd parameter.
 abridge_out [bias_on_d strobe_d done_d t5_d t4_d t3_d t2_d t1_d t0_d cmp_en_d half_en_d
 + sw_y_in_d sw_y_cm_d sw_rx_d sw_x_in_d sw_out_d sw_load_d sw_clamp_d]
-+ [bias_on_u strobe_u done_u t5_u t4_u t3_u t2_u t1_u t0_u cmp_en_u half_en_u
-+ sw_y_in_u sw_y_cm_u sw_rx_u sw_x_in_u sw_out_u sw_load_u sw_clamp_u] pima_ctrl_out
-.model pima_ctrl_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=10n t_fall=10n
-bbias_on bias_on_s 0 v = v(bias_on_u)*v(vddd)
-bstrobe strobe_s 0 v = v(strobe_u)*v(vddd)
-bdone done 0 v = v(done_u)*v(vddd)
-b5 t5_s 0 v = v(t5_u)*v(vddd)
-b4 t4_s 0 v = v(t4_u)*v(vddd)
-b3 t3_s 0 v = v(t3_u)*v(vddd)
-b2 t2_s 0 v = v(t2_u)*v(vddd)
-b1 t1_s 0 v = v(t1_u)*v(vddd)
-b0 t0_s 0 v = v(t0_u)*v(vddd)
-bcmpen cmp_en_s 0 v = v(cmp_en_u)*v(vddd)
-bhalf half_en_s 0 v = v(half_en_u)*v(vddd)
-byin sw_y_in_s 0 v = v(sw_y_in_u)*v(vddd)
-bycm sw_y_cm_s 0 v = v(sw_y_cm_u)*v(vddd)
-bxrx sw_rx_s 0 v = v(sw_rx_u)*v(vddd)
-bxin sw_x_in_s 0 v = v(sw_x_in_u)*v(vddd)
-bout sw_out_s 0 v = v(sw_out_u)*v(vddd)
-bload sw_load_s 0 v = v(sw_load_u)*v(vddd)
-bclamp sw_clamp_s 0 v = v(sw_clamp_u)*v(vddd)
++ [bias_on_s strobe_s done t5_s t4_s t3_s t2_s t1_s t0_s cmp_en_s half_en_s
++ sw_y_in_s sw_y_cm_s sw_rx_s sw_x_in_s sw_out_s sw_load_s sw_clamp_s] pima_ctrl_out
+.model pima_ctrl_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
++ t_rise=10n t_fall=10n
 
 * each output to pima_analog drives through 1 kOhm, the source resistance of the
 * digital pins; done goes to no gate

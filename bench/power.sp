@@ -36,8 +36,44 @@ rinp sinp inp 1k
 rinm sinm inm 1k
 
 * controller, its outputs through 1 kOhm
-xctrl clk en vm cm cmp strobe done d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
-+ y_in y_cm x_rx x_in out_pin out_load clamp bias_on vddd pima_ctrl_xspice
+* Each line then follows the vddd supply itself, as a standard cell's output
+* follows its rail, so every line falls with vddd when it is switched off.
+xctrl clk en vm cm cmp c_strobe done c_d5 c_d4 c_d3 c_d2 c_d1 c_d0 c_cmp_en c_half
++ c_y_in c_y_cm c_x_rx c_x_in c_out c_load c_clamp c_bias_on vddd pima_ctrl_xspice
+bstrobe f_strobe 0 v = v(c_strobe)*v(vddd)/{vddd}
+bd5 f_d5 0 v = v(c_d5)*v(vddd)/{vddd}
+bd4 f_d4 0 v = v(c_d4)*v(vddd)/{vddd}
+bd3 f_d3 0 v = v(c_d3)*v(vddd)/{vddd}
+bd2 f_d2 0 v = v(c_d2)*v(vddd)/{vddd}
+bd1 f_d1 0 v = v(c_d1)*v(vddd)/{vddd}
+bd0 f_d0 0 v = v(c_d0)*v(vddd)/{vddd}
+bcmpen f_cmp_en 0 v = v(c_cmp_en)*v(vddd)/{vddd}
+bhalf f_half 0 v = v(c_half)*v(vddd)/{vddd}
+byin f_y_in 0 v = v(c_y_in)*v(vddd)/{vddd}
+bycm f_y_cm 0 v = v(c_y_cm)*v(vddd)/{vddd}
+bxrx f_x_rx 0 v = v(c_x_rx)*v(vddd)/{vddd}
+bxin f_x_in 0 v = v(c_x_in)*v(vddd)/{vddd}
+bout f_out 0 v = v(c_out)*v(vddd)/{vddd}
+bload f_load 0 v = v(c_load)*v(vddd)/{vddd}
+bclamp f_clamp 0 v = v(c_clamp)*v(vddd)/{vddd}
+bbias f_bias_on 0 v = v(c_bias_on)*v(vddd)/{vddd}
+rstrobe f_strobe strobe 1k
+rd5 f_d5 d5 1k
+rd4 f_d4 d4 1k
+rd3 f_d3 d3 1k
+rd2 f_d2 d2 1k
+rd1 f_d1 d1 1k
+rd0 f_d0 d0 1k
+rcmpen f_cmp_en cmp_en_pin 1k
+rhalf f_half half_pin 1k
+ryin f_y_in y_in 1k
+rycm f_y_cm y_cm 1k
+rxrx f_x_rx x_rx 1k
+rxin f_x_in x_in 1k
+rout f_out out_pin 1k
+rload f_load out_load 1k
+rclamp f_clamp clamp 1k
+rbias f_bias_on bias_on 1k
 
 xdut vdd 0 vddd iref inp inm vcm vmid outp outm strobe cmp d5 d4 d3 d2 d1 d0 cmp_en_pin half_pin
 + y_in y_cm x_rx x_in out_pin out_load clamp bias_on pima_analog

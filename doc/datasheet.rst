@@ -9,7 +9,8 @@ microcontroller. In voltage mode a differential input voltage gives a
 differential output current of 5 uA/V. In current mode a differential input
 current gives an output current of -2 times the input. Two mode pins select
 the mode, and a small controller on the 1.2 V supply trims the input offset
-with a 6-bit search each time the amplifier is enabled.
+with a 6-bit search each time the amplifier is enabled. With the enable pin
+low the analog side is switched off.
 
 The amplifier is built from two multiple-output second-generation current
 conveyors, after "Programmable input mode instrumentation amplifier using
@@ -92,7 +93,8 @@ Pins
    * - IREF
      - input
      - 1 uA
-     - bias reference; every current is set from the current into the pin
+     - bias reference; every current is set from the current into the pin,
+       which its diode keeps taking while EN is low
    * - INP, INM
      - input
      - 1.2 to 1.5 V
@@ -116,7 +118,8 @@ Pins
    * - EN
      - input
      - VDDD
-     - low holds the controller in reset, and its rise starts the trim
+     - low switches the analog side off and holds the controller in reset,
+       and its rise starts the bias and the trim
    * - VM, CM
      - input
      - VDDD
@@ -138,29 +141,40 @@ Modes
 
    * - State
      - Entered when
+     - Bias
      - Y from
      - X, X_FB to
      - Outputs to
    * - PARK
      - VM = CM, or for one cycle between states
+     - on
      - VCM
      - R_X
      - 1 MOhm trim loads
    * - TRIM
      - two cycles after EN rises
+     - on
      - VCM
      - R_X
      - 1 MOhm trim loads, comparator on
    * - VOLT
      - VM = 1 and CM = 0, after the trim
+     - on
      - INP, INM
      - R_X
      - OUTP, OUTM
    * - CURR
      - CM = 1 and VM = 0, after the trim
+     - on
      - VCM
      - INP, INM
      - OUTP, OUTM
+   * - reset
+     - EN low, and until two cycles after EN rises
+     - off while EN is low
+     - VCM, or open with VM alone
+     - R_X
+     - open
 
 The gates to Y and to the outputs break before they make. They open on a
 rising clock edge and close on the next falling edge, so two paths are never

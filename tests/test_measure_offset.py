@@ -105,6 +105,18 @@ def test_curr_offset_is_read_at_the_code_of_the_search(tmp_path):
     assert found["curr_offset_na"] == [pytest.approx(-10.5, abs=1e-6)]
 
 
+def test_curr_offset_is_read_at_27_c(tmp_path):
+    # the case starts at -40 C, where 1 nA/K would add -67 nA at the outputs
+    found, errors = spice.measure(CURR, tmp_path, tempco="1n")
+    assert not errors
+    assert found["curr_offset_out_na"] == [pytest.approx(10, abs=1e-6)]
+
+
 def test_curr_offset_without_outputs_fails(tmp_path):
-    found, errors = spice.measure(CURR, tmp_path, edits=[("voutm outm 0 0", "voutn outm 0 0")])
+    found, errors = spice.measure(CURR, tmp_path, edits=[("voutm outm lm 0", "voutn outm lm 0")])
     assert errors and "curr_offset_na" not in found
+
+
+def test_curr_offset_without_the_sensors_to_lift_fails(tmp_path):
+    found, errors = spice.measure(CURR, tmp_path, edits=[("rinm sinm inm 1k", "rsensor sinm inm 1k")])
+    assert errors

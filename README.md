@@ -5,7 +5,8 @@ libpima is a microwatt instrumentation amplifier for the analog front end of a
 differential voltage gives 5 uA/V of transconductance into two current
 outputs, or a differential current gives a current gain of -2. Two mode pins
 reconfigure eighteen transmission gates between the modes, and a small
-controller on the 1.2 V supply trims the offset at start-up.
+controller on the 1.2 V supply trims the offset at start-up. EN low switches
+the analog side off.
 
 The amplifier is built from two multiple-output second-generation current
 conveyors (MOCCII), after "Programmable input mode instrumentation amplifier
@@ -168,26 +169,26 @@ it uses and calls `make test`.
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | analog supply |
 | VDDD | supply | 1.08 to 1.32 V | controller and level shifter supply |
-| IREF | input | 1 uA | bias reference; every ratio is set from the current that enters the pin |
+| IREF | input | 1 uA | bias reference; every ratio is set from the current that enters the pin, and its diode keeps taking the reference while EN is low |
 | INP, INM | input | 1.2 to 1.5 V | voltage inputs in voltage mode, current inputs in current mode |
 | VCM | input | 1.2 to 1.5 V | Y reference in current mode and during trim |
 | VMID | input | VDD/2 | return of the trim loads and of the Z_M2 outputs |
 | OUTP, OUTM | output | VMID +- 0.4 V | current outputs, OUTP = 2 Vd/R_X in voltage mode and -2 I_IN in current mode |
 | CLK | input | VDDD | 100 kHz controller clock |
-| EN | input | VDDD | low holds the controller in reset and its rise starts the trim; it must stay low until both supplies are valid |
+| EN | input | VDDD | low switches the analog side off and holds the controller in reset, and its rise starts the bias and the trim; it must stay low until both supplies are valid |
 | VM, CM | input | VDDD | mode select: VM alone is voltage mode, CM alone current mode, both or neither parks the amplifier |
 | DONE | output | VDDD | trim complete, 14 or 15 clock cycles after EN rises |
 | TRIM[5:0] | output | VDDD | trim code read-back |
 
 ## Modes and trim
 
-| State | Entered when | Y from | X, X_FB to | Outputs to |
-|---|---|---|---|---|
-| PARK | VM = CM, or one cycle between states | VCM | R_X | 1 MOhm trim loads |
-| TRIM | two cycles after EN rises | VCM | R_X | 1 MOhm trim loads, comparator on |
-| VOLT | VM = 1, CM = 0 after trim | INP, INM | R_X | OUTP, OUTM |
-| CURR | CM = 1, VM = 0 after trim | VCM | INP, INM | OUTP, OUTM |
-| reset | EN low, until two clock cycles after EN rises | VCM, open while VM alone is selected | R_X | open |
+| State | Entered when | Bias | Y from | X, X_FB to | Outputs to |
+|---|---|---|---|---|---|
+| PARK | VM = CM, or one cycle between states | on | VCM | R_X | 1 MOhm trim loads |
+| TRIM | two cycles after EN rises | on | VCM | R_X | 1 MOhm trim loads, comparator on |
+| VOLT | VM = 1, CM = 0 after trim | on | INP, INM | R_X | OUTP, OUTM |
+| CURR | CM = 1, VM = 0 after trim | on | VCM | INP, INM | OUTP, OUTM |
+| reset | EN low, until two clock cycles after EN rises | off while EN is low, on from EN rising | VCM, open while VM alone is selected | R_X | open |
 
 S11 and S12 tie INP and INM to VCM in PARK and TRIM once current mode has
 been registered since EN rose, until voltage mode is selected, so leaving CURR
