@@ -186,9 +186,10 @@ INM to VCM in PARK and TRIM until voltage mode is selected.
 Enable and trim sequence
 ------------------------
 
-EN must stay low until both supplies are valid. While EN is low, the
-controller is held in reset, and S2 and the clamps are driven from the mode
-pins without the clock, so every gate is defined at power-up before CLK runs.
+EN must stay low until both supplies are valid. While EN is low, the analog
+side is off and the controller is held in reset, and S2 and the clamps are
+driven from the mode pins without the clock, so every gate is defined at
+power-up before CLK runs. The bias starts as EN rises.
 The clamps then close only with CM alone selected; with neither or both pins
 set INP and INM are left at high impedance. CLK may stop while EN is low, and
 it must run from the rise of EN. The comparator's strobe is a gated copy of
@@ -230,21 +231,102 @@ before EN falls). With a voltage sensor attached, any setting but CM alone
 leaves the inputs at high impedance, so the sensor is never tied to VCM, and
 VM alone selects voltage mode once the trim ends.
 
+Power-down
+----------
+
+EN low switches the analog side off. The controller passes EN, without the
+clock, to its output bias_on, which a level shifter takes to the VDD side.
+With bias_on low the bias disconnects the gate line of its nMOS mirrors from
+the IREF diode and ties it to VSS, ties the pMOS mirror and cascode lines to
+VDD and the nMOS cascode and MN3/MN4 lines to VSS, so the conveyors, the trim
+DACs and the comparator carry no current. The gates keep their rules while
+the bias is off. Without VDDD every level shifter output is low, so the
+analog side is off as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply current, VDD and VDDD
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - EN low, 207.5 us after EN falls in VOLT
+     - 0.50 nA
+     - 0.38 nA
+     - 7.87 nA
+     - power
+   * - EN low and VDDD switched off
+     - 10.4 nA
+     - 0.55 nA
+     - 42.7 nA
+     - power
+   * - TRIM
+     - 36.49 uA
+     - 36.07 uA
+     - 36.94 uA
+     - power
+   * - VOLT, after the trim
+     - 35.42 uA
+     - 35.05 uA
+     - 35.81 uA
+     - power
+   * - CURR, no input current
+     - 35.42 uA
+     - 35.04 uA
+     - 35.81 uA
+     - cm_dc
+
+The figures leave out the current into IREF, which is given below, and the
+controller's own leakage from VDDD, which the cosimulation does not model.
+The routed controller leaks 73.3 nW with the typical library (1.2 V, 25 C),
+about 61 nA, and 182.1 nW with the slow one (1.08 V, 125 C), about 169 nA
+(flow/run.py in the run named under the characteristics table). With EN low
+the whole IP therefore takes about 62 nA at tt, and less than 180 nA at
+ff_hot. With VDDD switched off the controller takes nothing. As VDDD falls,
+the supply detector that releases the level shifters draws up to 4.4 uA for
+about 60 us at ss_cold while its sense node crosses its inverter's threshold
+(one-off run of tests/cases/level_check.sp, design notes).
+
+The IREF diode keeps taking the reference while EN is low: 922 nA enter the
+pin at tt, 914 nA at ss_cold and 931 nA at ff_hot from a 1 uA source with
+10 MOhm, and the pin stays near 0.8 V. To save this current, turn the
+reference off with EN. It must be back at its full value when EN rises,
+because the bias starts at once and the trim's trial code is set two to
+three cycles later.
+
+When EN rises the conveyors settle within 50 us. With VM alone held, S2 stays
+open in reset and Y floats, so the bias start lifts Y towards VDD, and the
+conveyors settle only once S2 closes 15 to 25 us after EN. From the state of a
+long power-down, with S2 closing 25 us after EN, X_FB is within 1 mV of Y
+after 42.2 us at tt, 48.3 us at ss_cold and 33.3 us at ff_hot (row wake_up),
+and after 35.1 to 44.2 us at the crossings. With CM alone or neither pin S2
+holds Y at VCM in reset, and the conveyors settle as after the supply ramp,
+in 21.1 to 32.3 us (row startup). The MSB is decided at least 75 us after EN
+in both cases.
+
+The conveyors' power-down moves charge through S2 where it holds Y at VCM.
+In current mode with CM held VCM takes 0.21 pC when EN falls and 0.24 pC when
+it rises. With VM released half a cycle before EN falls, S2 closes on the EN
+edge and VCM delivers 0.122 pC, above the project's 0.1 pC for that case,
+which is listed as unmet (design notes, Charge on VCM at EN falling).
+
 Offset and temperature
 ----------------------
 
 The trim runs once, at each rise of EN, and holds its code until the next.
-Before the trim the input offset lay within 8.2 mV at tt, 17.9 mV at ss_cold
-and 3.4 mV at ff_hot on the 20 samples of each corner, and the trim's span
-covers its mean and 4.5 sigma at every corner (row offset_cover). After a trim at 27 C the offset moves by at most
-0.027 mV/K towards -40 C and 0.019 mV/K towards 85 C, and it stays within
-1.97 mV over the whole temperature range (row offset_drift, 20 samples at
-each of the three corners' process and supplies, in the run named under the
-characteristics table, and the same on 60 samples at ss_cold, signoff sim of
-offset_drift, extracted core, commit 38f0c18, 2026-12-25). The 4 mV limit therefore holds across -40 to 85 C
-without a new trim. To hold 1.5 mV, trim again (EN low for one clock cycle,
-then high) when the die temperature has moved more than about 30 K from that
-of the last trim.
+Before the trim the input offset lay within 9.7 mV at tt, 21.1 mV at ss_cold
+and 3.8 mV at ff_hot on the 20 samples of each corner, and the trim's span
+covers its mean and 4.5 sigma at every corner (row offset_cover). After a trim
+at 27 C the offset moves by at most 0.023 mV/K towards -40 C and 0.018 mV/K
+towards 85 C, and it stays within 2.17 mV over the whole temperature range
+(row offset_drift, 20 samples at each of the three corners' process and
+supplies, in the run named under the characteristics table). An earlier run
+on 60 other draws at ss_cold gave 1.97 mV (signoff sim of offset_drift,
+extracted core, commit 38f0c18, 2026-12-25). The 4 mV limit therefore holds
+across -40 to 85 C without a new trim. To hold 1.5 mV, trim again (EN low for
+one clock cycle, then high) when the die temperature has moved more than
+about 30 K from that of the last trim.
 
 Current-mode sources
 --------------------
@@ -259,7 +341,44 @@ to 39.4 degrees at ff_hot and the gain at 10 kHz is 2.3 % high at ss_cold
 characteristics hold. The current gain into held outputs rises above its DC
 value before it falls: by 1.0 to 1.9 dB with 2 pF on each pin, 1.6 to 3.7 dB
 with 50 pF and 2.4 to 5.1 dB with 100 pF, over the three corners (one-off
-AC sweep of bench cm_ac's deck, extracted core, same commit).
+AC sweep of bench cm_ac's deck, extracted core, same commit). It stays within
+1 dB of its value at 1 kHz up to the frequencies below (bench cm_ac at cpin
+2p and 50p, extracted core, signoff sim on the tree of commit 6ba2503,
+2026-12-26, with 100 points a decade, so each figure is the first point
+outside 1 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source capacitance on each pin
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 2 pF
+     - 550 kHz
+     - 1000 kHz
+     - 331 kHz
+   * - 50 pF
+     - 39.8 kHz
+     - 39.8 kHz
+     - 41.7 kHz
+
+Current-mode offset
+-------------------
+
+The trim nulls the offset as it appears across R_X, which includes the
+op-amps' input offset as 2 Vos/R_X. In current mode R_X is out of the path,
+so that part of the op-amps' offset stays at the outputs as a current offset.
+After a trim with CM held, referred to the input (the output offset over the
+current gain), it has a sigma of 9.9 nA at tt, 9.3 nA at ss_cold and 12.3 nA
+at ff_hot, and lies within -22.0 to 15.1 nA, -26.2 to 11.5 nA and -26.7 to
+21.9 nA on the 20 samples of each (row curr_offset, trim and reading at 27 C
+with each corner's process and supplies, in the run named under the
+characteristics table). That is 2 to 2.5 % of a 0.5 uA peak signal for each
+sigma. A change between VOLT and CURR by the mode pins keeps the code, and
+the trim finds the same code whichever of the two is selected, because the
+input pins take no part in it.
+
 
 Electrical characteristics
 --------------------------
@@ -315,12 +434,37 @@ Crossings of the ranges.
      - 1.210 mV
      - bench trim_dac at the crossings, extracted core, no mismatch,
        commit 38f0c18, 2026-12-25
+   * - Transconductance
+     - ss_cold: ss, 3.0 V, -40 C, wcs passives
+     - 3.440 uA/V
+     - bench vm_dc in the run named under the characteristics table
+   * - Transconductance
+     - ff_hot: ff, 3.6 V, 85 C, bcs passives
+     - 7.571 uA/V
+     - the same run
+   * - Trim span and largest trim step
+     - tt
+     - 66.72 mV, 1.059 mV
+     - signoff sim of bench trim_dac at tt, ss_cold and ff_hot, extracted
+       core, no mismatch, on the tree of commit 6ba2503, 2026-12-26
+   * - Trim span and largest trim step
+     - ss_cold
+     - 95.12 mV, 1.510 mV
+     - the same run
+   * - Trim span and largest trim step
+     - ff_hot
+     - 44.60 mV, 0.708 mV
+     - the same run
+
+Over the signed-off corners and the crossings together the transconductance
+spans 3.44 uA/V (ss_cold) to 7.57 uA/V (ff_hot), and the largest trim step
+0.699 mV (ff, 3.0 V, 85 C, bcs passives) to 1.510 mV (ss_cold).
 
 Typical curves
 --------------
 
-The model's curves come from one run of make model-sweeps at commit 510d570
-(2026-12-25), whose model and block decks are those of commit 50abf54.
+The model's curves come from one run of make model-sweeps on the tree of
+commit c1b06c9 (2026-12-26).
 
 .. figure:: datasheet/gm_frequency.png
 

@@ -1045,11 +1045,14 @@ select, which is not built yet.
      - Serious. The trim cancels the op-amps' offset only as it appears
        across R_X, so current mode keeps 2 Vos/R_X at the outputs, about
        13 nA sigma at 400 kOhm and 104 nA at 50 kOhm, and no row measures it.
-     - Row curr_offset (bench curr_offset) reports the current-mode offset
-       after a DC search with CM held, referred to the input, on 20 samples
-       at every corner, and the datasheet gives it. The trim on the 400 kOhm
-       taps with CM held and the datasheet's advice on mode changes come
-       with gain select. Open until then.
+     - Row curr_offset reports the current-mode offset after the DC search
+       of bench offset_drift, which finds the same code with CM held as with
+       VM, read at 27 C and referred to the input, on 20 samples at each
+       corner's process and supplies: sigma 9.9, 9.3 and 12.3 nA at tt,
+       ss_cold and ff_hot, about 20 to 25 nA at the outputs (clean-clone CI
+       run at commit c1b06c9, 2026-12-26), and the datasheet gives it. The
+       trim on the 400 kOhm taps with CM held and the datasheet's advice on
+       mode changes come with gain select. Open until then.
    * - R30
      - Budget. Sampled rows at three more gains would add about 540 runs
        and take CI to about 78 minutes.

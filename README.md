@@ -35,17 +35,18 @@ layout.
 ## Results
 
 Not signed off. The tables below are signoff's spec/table.md of the two
-configurations from one run of `.ci/run` on a clean clone of commit 38f0c18
-(2026-12-25, empty HOME, 38.8 minutes), copied as printed. A second such run at
-commit 24a5c5e, after changes to documents only, printed the same tables in
-40.0 minutes. signoff/core.toml
+configurations from one run of `.ci/run` on a clean clone of commit c1b06c9
+(2026-12-26, empty HOME, 42.9 minutes), copied as printed. signoff/core.toml
 ended SIGNOFF PASS, with DRC, LVS and extraction of the core passed. The run of
-signoff/libpima.toml ended SIGNOFF OPEN: every row was met but
-modes_curr_cm_en_low_pin, the usage limit of a current source left on the
-pins with CM released while EN is low, which is listed in
-[signoff/pending](signoff/pending), and the stretch row noise, which gates
-nothing. The faults check caught all four of its planted faults (155 s), and
-that of signoff/core.toml its one.
+signoff/libpima.toml ended SIGNOFF OPEN: every row was met but two, which are
+listed in [signoff/pending](signoff/pending). Row modes_curr_cm_en_low_pin is
+the usage limit of a current source left on the pins with CM released while
+EN is low. Row modes_volt_vm_en_low_vcm, the charge that VCM delivers when VM
+falls and EN follows half a cycle later, was met before the power-down and is
+now missed, because the conveyors' power-down moves Y's charge through S2 on
+that edge (see Power-down). The stretch row noise gates nothing. The faults
+check caught all five of its planted faults (155 s), and that of
+signoff/core.toml its one.
 
 Every bench that includes the core simulated the core's capacitance
 extraction, with the bias, gates, trim DACs, comparator, supply detector and
@@ -58,74 +59,83 @@ the corner, or corner and mismatch sample, of the worst figure, and Least and
 Greatest span the runs of the row: tt, ss_cold and ff_hot, with 20 mismatch
 samples at each for the offset, cycle, CMRR and strobe rows of the trim and
 for the rows of benches offset_cover and offset_drift, or tt alone where the
-row says so in signoff/libpima.toml.
+row says so in signoff/libpima.toml. The power-down adds devices to the bias
+ahead of the core, and the mismatch draws follow the netlist's order, so a
+sample number now draws other values than in earlier runs: sample 1 of bench
+offset_drift at tt ends its search on code 30 here and on code 33 at commit
+b8ffb4a (signoff sim of both trees, 2026-12-26).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | voltage-mode transconductance, 2/R_X with R_X = 400 kOhm | at least 4.85, at most 5.15 | 4.9948 | uA/V | tt | 4.9948 | 4.9948 | met on the schematic |
-| voltage-mode transconductance against 2/R_X, with R_X simulated at the same corner | at least -3, at most 3 | -0.64335 | % | ff_hot | -0.64335 | 0.1076 | met on the schematic |
+| voltage-mode transconductance against 2/R_X, with R_X simulated at the same corner | at least -3, at most 3 | -0.64337 | % | ff_hot | -0.64337 | 0.10761 | met on the schematic |
 | VDD and VDDD current plus the reference current, voltage mode after trim, from a transient | at most 60 | 36.422 | uA | tt | 36.422 | 36.422 | met on the schematic |
-| voltage-mode input offset after start-up trim, extracted core | at least -4, at most 4 | -1.1435 | mV | ss_cold sample 3 | -1.1435 | 0.68995 | met on the schematic |
-| offset_trimmed_stretch | at least -1.5, at most 1.5 | -1.1435 | mV | ss_cold sample 3 | -1.1435 | 0.68995 | met on the schematic (stretch) |
-| voltage-mode input offset before trim, reported only | no limit | 2.0522 | mV | tt sample 1 | -17.869 | 13.014 | measured on the schematic (stretch) |
-| clock cycles from enable to trim done, transistors with logic | at most 16 | 14.501 | cycles | ff_hot sample 7 | 14.501 | 14.501 | met on the schematic |
-| voltage-mode DC CMRR after trim over 1.2 to 1.5 V, worst mismatch sample | at least 46 | 65.796 | dB | tt sample 12 | 65.796 | 78.395 | met on the schematic |
+| voltage-mode input offset after start-up trim, extracted core | at least -4, at most 4 | -0.72675 | mV | ss_cold sample 15 | -0.72675 | 0.61513 | met on the schematic |
+| offset_trimmed_stretch | at least -1.5, at most 1.5 | -0.72675 | mV | ss_cold sample 15 | -0.72675 | 0.61513 | met on the schematic (stretch) |
+| voltage-mode input offset before trim, reported only | no limit | -1.7972 | mV | tt sample 1 | -21.126 | 11.593 | measured on the schematic (stretch) |
+| clock cycles from enable to trim done, transistors with logic | at most 16 | 14.501 | cycles | ss_cold sample 7 | 14.501 | 14.501 | met on the schematic |
+| voltage-mode DC CMRR after trim over 1.2 to 1.5 V, worst mismatch sample | at least 46 | 66.335 | dB | tt sample 13 | 66.335 | 79.111 | met on the schematic |
 | voltage-mode -3 dB bandwidth into 100 kOhm and 10 pF, extracted core | at least 50 | 66.333 | kHz | ss_cold | 66.333 | 81.732 | met on the schematic |
-| THD at 10 kHz and 0.5 V peak differential | at most -40 | -63.108 | dB | ff_hot | -79.92 | -63.108 | met on the schematic |
+| THD at 10 kHz and 0.5 V peak differential | at most -40 | -63.108 | dB | ff_hot | -79.919 | -63.108 | met on the schematic |
 | current-mode gain, outputs held at mid-supply | at least -2.04, at most -1.96 | -1.9906 | A/A | ff_hot | -2.0023 | -1.9906 | met on the schematic |
 | input-referred noise at 10 kHz, estimated from .noise | at most 400 | 473.59 | nV/rtHz | ss_cold | 309.15 | 473.59 | missed on the schematic (stretch) |
 | comparator offset, input-referred, one sigma | at most 1 | 0.66393 | mV | tt, sigma of 20 samples | 0.66393 | 0.66393 | met on the schematic |
 | input-referred shift from code 0 to code 63, the +-32 mV of 64 one-millivolt codes about mid-rise | at least 63 | 66.722 | mV | tt | 66.722 | 66.722 | met on the schematic |
 | largest input-referred step between adjacent codes | at most 1.1 | 1.0591 | mV | tt | 1.0591 | 1.0591 | met on the schematic |
 | conveyor loop phase margin, both conveyors, both modes, in the whole amplifier | at least 45 | 87.29 | deg | ff_hot | 87.29 | 89.039 | met on the schematic |
-| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 25.909 | us | ss_cold | 17.226 | 25.909 | met on the schematic |
-| Verilog-A voltage-mode transconductance against the transistors at the same corner | at least -2, at most 2 | 0.17011 | % | ss_cold | 0.10414 | 0.17011 | met on the schematic |
+| from the supply ramp to X_FB within 1 mV of Y in both conveyors | at most 50 | 32.346 | us | ss_cold | 21.079 | 32.346 | met on the schematic |
+| Verilog-A voltage-mode transconductance against the transistors at the same corner | at least -2, at most 2 | 0.1701 | % | ss_cold | 0.10414 | 0.1701 | met on the schematic |
 | self-checking bench of the trim and mode logic around its model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 2998.9 | ns | tt | 2998.9 | 2998.9 | met |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.113 | ns | tt | 0.113 | 0.113 | met |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.112 | ns | tt | 0.112 | 0.112 | met |
 | router DRC, antenna and unrouted nets after the stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | voltage-mode transconductance from a 10 kHz, 0.5 V peak signal after the start-up trim, transistors with logic | at least 4.85, at most 5.15 | 4.8843 | uA/V | tt | 4.8843 | 4.8843 | met on the schematic |
 | current-mode gain from a 10 kHz, 0.5 uA peak signal after a power-up with the clock held, transistors with logic | at least -2.04, at most -1.96 | -2.0069 | A/A | tt | -2.0069 | -2.0069 | met on the schematic |
-| charge that VCM delivers from TRIM to VOLT at the end of the start-up trim, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0037891 | pC | tt | 0.0037891 | 0.0037891 | met on the schematic |
-| larger charge that either sensor pin delivers from TRIM to VOLT at the end of the start-up trim | at most 0.1 | 0.022096 | pC | tt | 0.022096 | 0.022096 | met on the schematic |
-| charge that VCM delivers from VOLT to PARK by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.022227 | pC | tt | 0.022227 | 0.022227 | met on the schematic |
-| larger charge that either sensor pin delivers from VOLT to PARK by the mode pins | at most 0.1 | 0.005912 | pC | tt | 0.005912 | 0.005912 | met on the schematic |
-| charge that VCM delivers from PARK back to VOLT by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0038115 | pC | tt | 0.0038115 | 0.0038115 | met on the schematic |
-| larger charge that either sensor pin delivers from PARK back to VOLT by the mode pins | at most 0.1 | 0.019968 | pC | tt | 0.019968 | 0.019968 | met on the schematic |
-| charge that VCM delivers when EN falls in VOLT, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 6.3123e-07 | pC | tt | 6.3123e-07 | 6.3123e-07 | met on the schematic |
-| larger charge that either sensor pin delivers when EN falls in VOLT | at most 0.1 | 0.0045634 | pC | tt | 0.0045634 | 0.0045634 | met on the schematic |
-| charge that VCM delivers when VM falls in VOLT and EN falls half a clock cycle later, before the synchroniser takes VM, so that S1 opens and S2 closes on one event | at most 0.1 | 0.018827 | pC | tt | 0.018827 | 0.018827 | met on the schematic |
-| larger charge that either sensor pin delivers when VM falls in VOLT and EN falls half a clock cycle later | at most 0.1 | 0.0036047 | pC | tt | 0.0036047 | 0.0036047 | met on the schematic |
-| time from S1's level shifter output falling through 0.5 V to S2's gate line rising through it, when VM falls in VOLT and EN falls half a clock cycle later | at least 0 | 3.1 | ns | tt | 3.1 | 3.1 | met on the schematic |
-| charge that VCM delivers when EN rises again after EN low in VOLT, until the parked set closes, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.020411 | pC | tt | 0.020411 | 0.020411 | met on the schematic |
-| larger charge that either sensor pin delivers when EN rises again after EN low in VOLT, until the parked set closes | at most 0.1 | 0.0079298 | pC | tt | 0.0079298 | 0.0079298 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from TRIM to VOLT, S2 opening and S1 closing | at least 2500 | 4993.6 | ns | tt | 4993.6 | 4993.6 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from VOLT to PARK by the mode pins, S1 opening and S2 closing | at least 2500 | 4995.6 | ns | tt | 4995.6 | 4995.6 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from PARK back to VOLT, S2 opening and S1 closing | at least 2500 | 4997.7 | ns | tt | 4997.7 | 4997.7 | met on the schematic |
-| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from EN falling in VOLT, S1 opening, to S2 closing after EN rises again | at least 2500 | 37498 | ns | tt | 37498 | 37498 | met on the schematic |
-| charge that VCM delivers from TRIM to CURR at the end of the start-up trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.25733 | pC | tt | 0.25733 | 0.25733 | met on the schematic |
-| charge that VCM delivers from CURR to PARK by the mode pins (CM falls, VM stays low), a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.59714 | pC | tt | 0.59714 | 0.59714 | met on the schematic |
-| charge that VCM delivers from PARK back to CURR by the mode pins, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.25664 | pC | tt | 0.25664 | 0.25664 | met on the schematic |
-| charge that VCM delivers when EN falls in CURR with CM held, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.0009711 | pC | tt | 0.0009711 | 0.0009711 | met on the schematic |
-| charge that VCM delivers when EN rises again with CM held, through reset and the first steps of the trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 6.9048e-05 | pC | tt | 6.9048e-05 | 6.9048e-05 | met on the schematic |
-| charge that VCM delivers from TRIM to CURR at the end of the retrim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 7.6651e-06 | pC | tt | 7.6651e-06 | 7.6651e-06 | met on the schematic |
-| largest input pin excursion from VCM from the end of the supply ramp, with CM selected and the clock held for five cycles, through the trim into CURR | at most 50 | 8.5756 | mV | tt | 8.5756 | 8.5756 | met on the schematic |
-| largest input pin excursion from VCM from CURR to PARK by the mode pins | at most 50 | 4.153 | mV | tt | 4.153 | 4.153 | met on the schematic |
-| largest input pin excursion from VCM from PARK back to CURR by the mode pins | at most 50 | 9.7275 | mV | tt | 9.7275 | 9.7275 | met on the schematic |
+| charge that VCM delivers from TRIM to VOLT at the end of the start-up trim, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0038038 | pC | tt | 0.0038038 | 0.0038038 | met on the schematic |
+| larger charge that either sensor pin delivers from TRIM to VOLT at the end of the start-up trim | at most 0.1 | 0.022111 | pC | tt | 0.022111 | 0.022111 | met on the schematic |
+| charge that VCM delivers from VOLT to PARK by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.022246 | pC | tt | 0.022246 | 0.022246 | met on the schematic |
+| larger charge that either sensor pin delivers from VOLT to PARK by the mode pins | at most 0.1 | 0.0059122 | pC | tt | 0.0059122 | 0.0059122 | met on the schematic |
+| charge that VCM delivers from PARK back to VOLT by the mode pins, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.0038109 | pC | tt | 0.0038109 | 0.0038109 | met on the schematic |
+| larger charge that either sensor pin delivers from PARK back to VOLT by the mode pins | at most 0.1 | 0.019961 | pC | tt | 0.019961 | 0.019961 | met on the schematic |
+| charge that VCM delivers when EN falls in VOLT, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 6.4781e-07 | pC | tt | 6.4781e-07 | 6.4781e-07 | met on the schematic |
+| larger charge that either sensor pin delivers when EN falls in VOLT | at most 0.1 | 0.0045617 | pC | tt | 0.0045617 | 0.0045617 | met on the schematic |
+| charge that VCM delivers when VM falls in VOLT and EN falls half a clock cycle later, before the synchroniser takes VM, so that S1 opens and S2 closes on one event | at most 0.1 | 0.12161 | pC | tt | 0.12161 | 0.12161 | missed on the schematic |
+| larger charge that either sensor pin delivers when VM falls in VOLT and EN falls half a clock cycle later | at most 0.1 | 0.0036029 | pC | tt | 0.0036029 | 0.0036029 | met on the schematic |
+| time from S1's level shifter output falling through 0.5 V to S2's gate line rising through it, when VM falls in VOLT and EN falls half a clock cycle later | at least 0 | 3.2 | ns | tt | 3.2 | 3.2 | met on the schematic |
+| charge that VCM delivers when EN rises again after EN low in VOLT, until the parked set closes, a 1.5 V, 10 kHz sensor on the pins | at most 0.1 | 0.02093 | pC | tt | 0.02093 | 0.02093 | met on the schematic |
+| larger charge that either sensor pin delivers when EN rises again after EN low in VOLT, until the parked set closes | at most 0.1 | 0.0079297 | pC | tt | 0.0079297 | 0.0079297 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from TRIM to VOLT, S2 opening and S1 closing | at least 2500 | 5000.7 | ns | tt | 5000.7 | 5000.7 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from VOLT to PARK by the mode pins, S1 opening and S2 closing | at least 2500 | 4999.3 | ns | tt | 4999.3 | 4999.3 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from PARK back to VOLT, S2 opening and S1 closing | at least 2500 | 4995.2 | ns | tt | 4995.2 | 4995.2 | met on the schematic |
+| time from the opening Y gate's level shifter output falling through 0.5 V to the closing one's rising through it, from EN falling in VOLT, S1 opening, to S2 closing after EN rises again | at least 2500 | 37499 | ns | tt | 37499 | 37499 | met on the schematic |
+| charge that VCM delivers from TRIM to CURR at the end of the start-up trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.25744 | pC | tt | 0.25744 | 0.25744 | met on the schematic |
+| charge that VCM delivers from CURR to PARK by the mode pins (CM falls, VM stays low), a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.59847 | pC | tt | 0.59847 | 0.59847 | met on the schematic |
+| charge that VCM delivers from PARK back to CURR by the mode pins, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.25645 | pC | tt | 0.25645 | 0.25645 | met on the schematic |
+| charge that VCM delivers when EN falls in CURR with CM held, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.20693 | pC | tt | 0.20693 | 0.20693 | met on the schematic |
+| charge that VCM delivers when EN rises again with CM held, through reset and the first steps of the trim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.24025 | pC | tt | 0.24025 | 0.24025 | met on the schematic |
+| charge that VCM delivers from TRIM to CURR at the end of the retrim, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 5.6757e-06 | pC | tt | 5.6757e-06 | 5.6757e-06 | met on the schematic |
+| largest input pin excursion from VCM from the end of the supply ramp, with CM selected and the clock held for five cycles, through the trim into CURR | at most 50 | 8.666 | mV | tt | 8.666 | 8.666 | met on the schematic |
+| largest input pin excursion from VCM from CURR to PARK by the mode pins | at most 50 | 4.1534 | mV | tt | 4.1534 | 4.1534 | met on the schematic |
+| largest input pin excursion from VCM from PARK back to CURR by the mode pins | at most 50 | 9.7978 | mV | tt | 9.7978 | 9.7978 | met on the schematic |
 | largest input pin excursion from VCM from EN falling in CURR through the retrim back into CURR | at most 50 | 1.1923 | mV | tt | 1.1923 | 1.1923 | met on the schematic |
-| charge that VCM delivers when CM falls in CURR and EN falls half a clock cycle later, before the synchroniser takes CM, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 3.2248e-06 | pC | tt | 3.2248e-06 | 3.2248e-06 | met on the schematic |
-| largest input pin excursion from VCM from CM falling in CURR, through EN falling half a cycle later, and 20 us of EN low with neither mode pin set | at most 50 | 2455.1 | mV | tt | 2455.1 | 2455.1 | missed on the schematic |
+| charge that VCM delivers when CM falls in CURR and EN falls half a clock cycle later, before the synchroniser takes CM, a 0.5 uA, 10 kHz current source on the pins | at most 2 | 0.20768 | pC | tt | 0.20768 | 0.20768 | met on the schematic |
+| largest input pin excursion from VCM from CM falling in CURR, through EN falling half a cycle later, and 20 us of EN low with neither mode pin set | at most 50 | 2454.1 | mV | tt | 2454.1 | 2454.1 | missed on the schematic |
 | clock cycles from the second enable to trim done, in current mode | at most 16 | 14.251 | cycles | tt | 14.251 | 14.251 | met on the schematic |
-| mean minus and plus three sigma over the samples of the untrimmed offset, trim state at code 32 with the half-step unit, as a share of half the trim's span on the same draw, both read across the trim loads | at least -66.7, at most 66.7 | -41.372 | % | ss_cold, 3sigma of 20 samples | -41.372 | 38.131 | met on the schematic |
-| mean of the two trim loads against VMID at code 32 with the half-step unit, every sample | at least -500, at most 500 | -237.94 | mV | ss_cold sample 9 | -237.94 | 151.5 | met on the schematic |
-| voltage-mode input offset at -40 and at 85 C with the code that the controller's search finds at 27 C, read at each corner's process and supplies | at least -4, at most 4 | -1.972 | mV | ss_cold sample 15 | -1.972 | 1.4566 | met on the schematic |
+| mean minus and plus three sigma over the samples of the untrimmed offset, trim state at code 32 with the half-step unit, as a share of half the trim's span on the same draw, both read across the trim loads | at least -66.7, at most 66.7 | -43.029 | % | ss_cold, 3sigma of 20 samples | -43.029 | 30.414 | met on the schematic |
+| mean of the two trim loads against VMID at code 32 with the half-step unit, every sample | at least -500, at most 500 | 280.18 | mV | ss_cold sample 19 | -133.33 | 280.18 | met on the schematic |
+| voltage-mode input offset at -40 and at 85 C with the code that the controller's search finds at 27 C, read at each corner's process and supplies | at least -4, at most 4 | -2.1668 | mV | ss_cold sample 17 | -2.1668 | 1.7788 | met on the schematic |
 | comparator strobe edges on the 3.3 V side, at the level shifter's output, from DONE to the end of the trim run | at most 0 | 0 | edges | tt sample 1 | 0 | 0 | met on the schematic |
 | THD at 10 kHz and 0.5 V peak differential about 1.2 V common mode | at most -40 | -63.266 | dB | ff_hot vic=1.2 | -72.622 | -63.266 | met on the schematic |
 | THD at 10 kHz and 0.5 V peak differential about 1.5 V common mode | at most -40 | -62.923 | dB | ff_hot vic=1.5 | -73.845 | -62.923 | met on the schematic |
 | rise of the voltage-mode transconductance into outputs held at mid-supply above its value at 100 Hz, 100 Hz to 100 MHz | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| current-mode conveyor loop phase margin, both conveyors, 10 MOhm and 50 pF on each input pin | at least 45 | 54.694 | deg | ff_hot cpin=50p | 54.694 | 76.457 | met on the schematic |
+| current-mode conveyor loop phase margin, both conveyors, 10 MOhm and 50 pF on each input pin | at least 45 | 54.693 | deg | ff_hot cpin=50p | 54.693 | 76.457 | met on the schematic |
 | current-mode gain at 10 kHz from sources of 10 MOhm and 50 pF on each pin, outputs held at mid-supply | at least -2.04, at most -1.96 | -2.0248 | A/A | ss_cold | -2.0248 | -2.0069 | met on the schematic |
+| VDD and VDDD current with EN low, from 207.5 us after EN falls in VOLT with the clock running, the reference applied and its own current apart | at most 1000 | 7.8741 | nA | ff_hot | 0.37646 | 7.8741 | met on the schematic |
+| VDD and VDDD current with EN low at typical, as row shutdown_current | at most 100 | 0.5043 | nA | tt | 0.5043 | 0.5043 | met on the schematic |
+| VDD current with EN low and VDDD switched off, as a microcontroller that powers its core down while VDD stays, the reference applied | at most 1000 | 42.681 | nA | ff_hot | 0.54991 | 42.681 | met on the schematic |
+| from EN rising after a long power-down, the operating point with EN low, to X_FB within 1 mV of Y in both conveyors, with the gates of VM held, S2 and the trim loads closing 25 us after EN | at most 50 | 48.279 | us | ss_cold | 33.343 | 48.279 | met on the schematic |
+| current-mode input offset after a trim with CM held, the output offset over the current gain, pins open through their 10 MOhm, outputs held at mid-supply, trim and reading at 27 C with each corner's process and supplies, reported only | no limit | -3.445 | nA | tt sample 1 | -26.705 | 21.92 | measured on the schematic (stretch) |
 
 The core alone (signoff/core.toml, DRC, LVS and extraction passed, core area
 92,545 um2):
@@ -137,9 +147,11 @@ The core alone (signoff/core.toml, DRC, LVS and extraction passed, core area
 The crossings of the specification's ranges are in
 [doc/crossings.rst](doc/crossings.rst). The transconductance is 2/R_X and
 follows the rhigh sheet resistance, so the 4.85 to 5.15 uA/V above hold at tt
-and 27 C only. It spans 4.29 to 7.55 uA/V over the crossings, from ss, -40 C
-with typical passives to ff, 85 C, 3.0 V with bcs passives (bench vm_dc at the
-crossings, extracted core, commit 38f0c18, 2026-12-25). At tt it is
+and 27 C only. It is 3.440 uA/V at ss_cold and 7.571 uA/V at ff_hot (bench
+vm_dc in the CI run above), and it spans 4.29 to 7.55 uA/V over the
+crossings, from ss, -40 C with typical passives to ff, 85 C, 3.0 V with bcs
+passives (bench vm_dc at the crossings, extracted core, commit 38f0c18,
+2026-12-25). At tt it is
 4.298 uA/V at -40 C and 5.700 uA/V at 85 C, about 0.22 %/K of its value at
 27 C (`signoff sim signoff/libpima.toml vm_dc --corner tt --at
 temp=-40,27,85`, extracted core, commit 38f0c18, 2026-12-25).
@@ -238,16 +250,39 @@ TRIM one extra trim unit is sunk from X of conveyor B, so the search ends within
 half a step either side of zero. The unit is removed when the search ends, and
 DONE rises at cycle 14. Conveyor A takes the code and conveyor B its
 complement. One code step is 1.06 mV at the input at tt. The trim unit is a
-fixed share of IREF, so the step follows R_X over process and temperature, and
-it is largest at ss, -40 C with typical passives, 1.210 mV (bench trim_dac at
-the crossings, extracted core, commit 38f0c18, 2026-12-25).
+fixed share of IREF, so the step follows R_X over process and temperature:
+1.510 mV at ss_cold and 0.708 mV at ff_hot (signoff sim of bench trim_dac,
+extracted core, on the tree of commit 6ba2503, 2026-12-26), and 0.699 to
+1.210 mV at the crossings (commit 38f0c18).
 
 The trim runs at each rise of EN. After a trim at 27 C the offset stays within
-1.97 mV from -40 to 85 C (row offset_drift), so the 4 mV limit holds without
+2.17 mV from -40 to 85 C (row offset_drift), so the 4 mV limit holds without
 a new trim. To hold 1.5 mV, trim again when the temperature has moved by more
 than about 30 K. In current mode the characteristics hold with up to 50 pF of
 source capacitance on each input pin (rows loop_pm_source and
 cm_gain_source). The datasheet gives both in full.
+
+## Power-down
+
+EN low switches the analog side off. The controller passes EN, without the
+clock, to its output bias_on, shifted up to VDD like every gate line, and with
+it low the bias cuts the gate line of its nMOS mirrors from the IREF diode and
+ties it to VSS, ties the pMOS mirror and cascode lines to VDD and the nMOS
+cascode and MN3/MN4 lines to VSS. The conveyors, trim DACs and comparator then
+carry no current, and the gates keep their rules. Without VDDD every level
+shifter output is low, so the analog side is off too. The IREF diode keeps
+taking the reference, 0.91 to 0.93 uA from the bench's 1 uA source, so the
+user turns the reference off with EN to save it and has it back when EN rises.
+
+In the CI run above VDD and VDDD take 0.50 nA at tt and 7.87 nA at ff_hot
+with EN low (row shutdown_current), and 10.4 and 42.7 nA with VDDD switched
+off as well (row shutdown_current_vddd_off). The controller's own leakage is not simulated; the
+routed netlist leaks 73.3 nW with the typical library, about 61 nA from VDDD.
+When EN rises the bias starts at once, and X_FB is within 1 mV of Y in both
+conveyors 42.2 us later at tt and 48.3 us at ss_cold (row wake_up), with VM
+held, so that Y floats until S2 closes 25 us after EN. The trim bench starts
+from power-down, supplies up with EN low and then EN. The datasheet gives the
+supply current in every state and the current-mode offset after a trim.
 
 ## Controller verification
 
@@ -292,6 +327,7 @@ Its checks run on every change of the outputs, judged 1 ps after the change:
 | X gates | sw_rx or sw_x_in is always closed after the first EN edge; while EN is high either opens only 2.5 us after the other closed, as do sw_x_in and the clamps on a current source |
 | pins | a current-source pin never floats; a voltage sensor is never clamped or joined to X |
 | states | gates, cmp_en and half_en of each state after each change, and the reset state decoded from the mode pins while EN is low (clamps closed only with CM alone) |
+| bias | bias_on equals EN on every change of EN or of any output, with the clock running or held |
 | outputs | no output unknown after the first EN edge |
 
 Each failure is printed with its time and case. A miss of a stated trade-off
@@ -314,7 +350,8 @@ after a held clock starts.
 `signoff sim signoff/libpima.toml logic` runs both through
 [bench/logic/run.py](bench/logic/run.py), which compiles them with the
 controller by `iverilog -g2012`. A run of bench/logic/run.py at commit
-c14babd (2026-12-25) took a few seconds:
+c1b06c9 (2026-12-26) took a few seconds, with 33,901 checks over the 97
+cases:
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -323,9 +360,11 @@ c14babd (2026-12-25) took a few seconds:
 | logic.known_misses | 22, all of R23 (16 in CM rising after EN, 3 in CM selected and released in PARK, 2 in EN falling in PARK after CURR, 1 in the clock stopped in reset) | reported |
 
 With the planted fault tests/faults/sar_keeps_trial_bit.patch applied to a
-copy of commit 71de257, bench/logic/run.py printed failures = 202, and with
+copy of commit 71de257, bench/logic/run.py printed failures = 202, with
 tests/faults/strobe_ungated.patch applied to a copy of commit 902de28,
-failures = 4730.
+failures = 4730, and with tests/faults/bias_on_synchronised.patch, which takes
+the bias enable from the synchronised reset, applied to a copy of commit
+c1b06c9, failures = 255.
 
 [flow/run.py](flow/run.py) takes the controller through the kit's stock
 OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2, sg13g2_stdcell) with
@@ -335,19 +374,22 @@ bench's own folder under signoff, and stops before the flow's LVS, which fails
 as installed. The slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners are
 timed and repaired in one run, with a 100 kHz clock, 2 us of input and output
 delay and a 5% derate (early 0.95, late 1.05). flow/report.tcl then reads the
-routed block with its extracted parasitics for the worst slack at each corner
-and the antenna and unrouted nets, and the router's DRC count is taken from its
-last iteration. flow/run.py at commit c14babd (2026-12-25) took about
-3 minutes on two cores:
+routed block with its extracted parasitics for the worst slack at each corner,
+the leakage of the routed cells with the typical and the slow library, and
+the antenna and unrouted nets, and the router's DRC count is taken from its
+last iteration. bias_on is a combinational path from the EN pin and takes the
+same 2 us of output delay as the other outputs. flow/run.py in the CI run
+above (commit c1b06c9, 2026-12-26) gave:
 
 | Result | Value |
 |---|---|
-| worst setup slack | 2998.88 ns (slow) |
-| worst hold slack | 0.113 ns (fast), 0.269 ns at slow |
+| worst setup slack | 2998.87 ns (slow) |
+| worst hold slack | 0.112 ns (fast), 0.268 ns at slow |
 | router DRC, antenna and unrouted nets | 0, 0, 0 |
-| cells, without fill | 189 (42 flip-flops, 1 latch) |
-| cell area | 3365.7 um2 |
-| core area | 9765 um2, 34% used |
+| cells, without fill | 188 (42 flip-flops, 1 latch) |
+| cell area | 3358.5 um2 |
+| core area | 9812 um2, 34% used |
+| leakage | 73.3 nW typical (1.2 V, 25 C), 182.1 nW slow (1.08 V, 125 C) |
 
 The hold slack is the flow's hold margin of 0.1 ns and what repair left above
 it. The gate-level netlist is not simulated, so finding S7 of the design review
