@@ -16,7 +16,7 @@ def test_supply_current_in_each_state(tmp_path):
 
 
 def test_shutdown_reads_its_own_window(tmp_path):
-    # 20 nA against 300 nA only in the window with vddd switched off
+    # vdd falls to 5 nA from 490 us, in the window with vddd switched off; the window with vddd keeps its 20 nA
     found, errors = spice.measure(POWER, tmp_path, edits=[("396u 300n)", "396u 300n 489u 300n 490u 5n)")])
     assert not errors
     assert found["shutdown_na"] == [pytest.approx(22, abs=1e-6)]
