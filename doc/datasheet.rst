@@ -66,7 +66,8 @@ Operating conditions
    * - Input common mode
      - 1.2 to 1.5 V
    * - Reference current into IREF
-     - 1 uA
+     - 0.92 uA into the pin at tt, from a 1 uA source with 10 MOhm to VSS
+       (the source of every bench; Power-down gives the current that enters)
    * - Clock CLK
      - 100 kHz
    * - Voltage-mode load on each output
@@ -92,9 +93,9 @@ Pins
      - controller and level shifter supply
    * - IREF
      - input
-     - 1 uA
-     - bias reference; every current is set from the current into the pin,
-       which its diode keeps taking while EN is low
+     - 0.92 uA at tt, from 1 uA with 10 MOhm to VSS
+     - bias reference; every current is set from the current that enters the
+       pin, which its diode keeps taking while EN is low
    * - INP, INM
      - input
      - 1.2 to 1.5 V
@@ -290,8 +291,11 @@ about 60 us at ss_cold while its sense node crosses its inverter's threshold
 
 The IREF diode keeps taking the reference while EN is low: 922 nA enter the
 pin at tt, 914 nA at ss_cold and 931 nA at ff_hot from a 1 uA source with
-10 MOhm, and the pin stays near 0.8 V. To save this current, turn the
-reference off with EN. It must be back at its full value when EN rises,
+10 MOhm (bench power, in the run named under the characteristics table), and
+the pin stays near 0.8 V. The gate line that EN low cuts from the diode
+carries no DC current, so the same current is expected to enter while EN is
+high; no bench reads it then. To save this current, turn the reference off
+with EN. It must be back at its full value when EN rises,
 because the bias starts at once and the trim's trial code is set two to
 three cycles later.
 
@@ -398,7 +402,10 @@ The transconductance is 2/R_X, so it follows the rhigh sheet resistance over
 process and temperature, and its limit of 4.85 to 5.15 uA/V holds at tt and
 27 C only. The trim unit is a fixed share of the current into IREF, so the
 input-referred trim step follows R_X in the same way, and its limit of 1.1 mV
-also holds at tt only. The table below gives both away from the typical
+also holds at tt only. The step, the span and every bias current scale with
+the current that enters IREF, so a full 1 uA into the pin, 8.5 % above the
+0.92 uA of the operating conditions, takes the largest step at tt above the
+specification's 1.1 mV. The table below gives both away from the typical
 corner. The crossings are five further combinations of process, supply,
 temperature and passives within the specification's ranges, listed in
 Crossings of the ranges.
