@@ -402,10 +402,10 @@ The transconductance is 2/R_X, so it follows the rhigh sheet resistance over
 process and temperature, and its limit of 4.85 to 5.15 uA/V holds at tt and
 27 C only. The trim unit is a fixed share of the current into IREF, so the
 input-referred trim step follows R_X in the same way, and its limit of 1.1 mV
-also holds at tt only. The step, the span and every bias current scale with
-the current that enters IREF, so a full 1 uA into the pin, 8.5 % above the
-0.92 uA of the operating conditions, takes the largest step at tt above the
-specification's 1.1 mV. The table below gives both away from the typical
+also holds at tt only. Like every bias current, the step and the span scale
+with the current that enters IREF, so a full 1 uA into the pin, 8.5 % above
+the 0.92 uA of the operating conditions, takes the largest step at tt above
+the specification's 1.1 mV. The table below gives both away from the typical
 corner. The crossings are five further combinations of process, supply,
 temperature and passives within the specification's ranges, listed in
 Crossings of the ranges.

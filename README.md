@@ -249,12 +249,12 @@ stays high, the comparator's latch stays in reset and no 3.3 V line moves. Durin
 TRIM one extra trim unit is sunk from X of conveyor B, so the search ends within
 half a step either side of zero. The unit is removed when the search ends, and
 DONE rises at cycle 14. Conveyor A takes the code and conveyor B its
-complement. One code step is 1.06 mV at the input at tt. The step, the span
-and every bias current scale with the current that enters IREF, 0.92 uA at tt
-from the benches' 1 uA source with 10 MOhm to VSS (bench power in the CI run
-above, with EN low), so a full 1 uA into the pin takes the largest step at tt
-above the specification's 1.1 mV. The trim unit is a fixed share of IREF, so
-the step follows R_X over process and temperature: 1.510 mV at ss_cold and
+complement. One code step is 1.06 mV at the input at tt. The trim unit, like
+every bias current, is a fixed share of the current that enters IREF, 0.92 uA
+at tt in the benches (Pins; bench power in the CI run above, with EN low), so
+the step and the span scale with it, and a full 1 uA into the pin takes the
+largest step at tt above the specification's 1.1 mV. The input-referred step
+also follows R_X over process and temperature: 1.510 mV at ss_cold and
 0.708 mV at ff_hot (signoff sim of bench trim_dac, extracted core, on the tree
 of commit 6ba2503, 2026-12-26), and 0.699 to 1.210 mV at the crossings
 (commit 38f0c18).
@@ -275,8 +275,9 @@ ties it to VSS, ties the pMOS mirror and cascode lines to VDD and the nMOS
 cascode and MN3/MN4 lines to VSS. The conveyors, trim DACs and comparator then
 carry no current, and the gates keep their rules. Without VDDD every level
 shifter output is low, so the analog side is off too. The IREF diode keeps
-taking the reference, 0.91 to 0.93 uA from the bench's 1 uA source with 10 MOhm,
-so the user turns the reference off with EN to save it and has it back when EN rises.
+taking the reference, 0.91 to 0.93 uA from the bench's 1 uA source with
+10 MOhm, so the user turns the reference off with EN to save it and has it
+back when EN rises.
 
 In the CI run above VDD and VDDD take 0.50 nA at tt and 7.87 nA at ff_hot
 with EN low (row shutdown_current), and 10.4 and 42.7 nA with VDDD switched
